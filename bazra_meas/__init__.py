@@ -1,0 +1,3 @@
+from .errors import MeasError
+from .sparams import b1, read_s2p, rollett_k, s21_db, s21_spread, s_at, sparam_figures
+from .tran import mean_over, read_wrdata, resample_cycles, tone, tone_power_dbm, tran_figures

@@ -1,0 +1,84 @@
+import argparse
+import math
+import sys
+
+from .errors import MeasError
+from .sparams import s21_spread, sparam_figures
+from .settle import settle_figures
+from .tran import tran_figures
+
+
+def span(text):
+    try:
+        low, high = (float(part) for part in text.split(":"))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not LOW:HIGH") from None
+    if not low < high:
+        raise argparse.ArgumentTypeError(f"'{text}' is not increasing")
+    return low, high
+
+
+def segments(texts):
+    named = {}
+    for text in texts:
+        name, _, times = text.partition(":")
+        if not name.isidentifier():
+            raise MeasError(f"segment '{text}' has no name")
+        try:
+            named[name] = span(times)
+        except argparse.ArgumentTypeError as error:
+            raise MeasError(f"segment '{text}': {error}") from None
+    return named
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="bazra_meas")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    sparams = commands.add_parser("sparams", help="gain, stability and match of one .s2p")
+    sparams.add_argument("file")
+    sparams.add_argument("--f0", type=float, default=24e9)
+    sparams.add_argument("--band", type=span, default=(1e9, 60e9), help="K and B1 band, Hz")
+    sparams.add_argument("--match-band", type=span, default=(23e9, 25e9), help="S11 band, Hz")
+
+    spread = commands.add_parser("spread", help="S21 spread at f0 over several .s2p")
+    spread.add_argument("files", nargs="+")
+    spread.add_argument("--f0", type=float, default=24e9)
+
+    tran = commands.add_parser("tran", help="output tone and supply power of a wrdata file")
+    tran.add_argument("file")
+    tran.add_argument("--f0", type=float, required=True)
+    tran.add_argument("--idle", type=span, required=True, help="T0:T1 in s")
+    tran.add_argument("--window", type=float, required=True, help="s, rounded down to cycles")
+
+    settle = commands.add_parser("settle", help="settling of the i_* columns of a wrdata file")
+    settle.add_argument("file")
+    settle.add_argument("--segment", action="append", required=True, metavar="NAME:T0:T1",
+                        help="settling from T0, against the value at T1")
+    settle.add_argument("--compare", type=span, required=True, help="T0:T1, drift of each column")
+    settle.add_argument("--band", type=float, default=0.01, help="relative settling band")
+
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "sparams":
+            figures = sparam_figures(args.file, args.f0, args.band, args.match_band)
+        elif args.command == "spread":
+            figures = {"s21_spread_db": s21_spread(args.files, args.f0)}
+        elif args.command == "settle":
+            figures = settle_figures(args.file, segments(args.segment), args.compare, args.band)
+        else:
+            figures = tran_figures(args.file, args.f0, args.idle, args.window)
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise MeasError(f"{name} is {value}")
+    except MeasError as error:
+        print(f"bazra_meas {args.command}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,2 @@
+class MeasError(Exception):
+    """A measurement input that is missing, damaged or does not cover the request."""

@@ -1,0 +1,165 @@
+import re
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+from .errors import MeasError
+
+LOAD_OHM = 50.0
+POINTS_PER_CYCLE = 64
+
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file written with wr_vecnames and wr_singlescale.
+
+    Returns a dict of column arrays keyed by lower-case name, first 'time'. A name
+    written as v(node) is keyed as node. Raises MeasError for a missing or damaged
+    file, unequal column counts, a value that is not a number, NaN, fewer than two
+    rows or a time that does not increase.
+    """
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle]
+    except (OSError, UnicodeDecodeError) as error:
+        reason = getattr(error, "strerror", None) or error
+        raise MeasError(f"{path}: cannot read ({reason})") from None
+
+    lines = [fields for fields in lines if fields]
+    if not lines:
+        raise MeasError(f"{path}: empty file")
+    names = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in lines[0]]
+    if names[0] != "time":
+        raise MeasError(f"{path}: first column is '{lines[0][0]}', expected time "
+                        "(set wr_vecnames and wr_singlescale)")
+    if len(set(names)) != len(names):
+        raise MeasError(f"{path}: repeated column name")
+
+    rows = lines[1:]
+    for number, fields in enumerate(rows, 2):
+        if len(fields) != len(names):
+            raise MeasError(f"{path}: row {number} has {len(fields)} columns, "
+                            f"header has {len(names)}")
+    try:
+        data = np.array(rows, dtype=float).reshape(len(rows), len(names))
+    except ValueError as error:
+        raise MeasError(f"{path}: value is not a number ({error})") from None
+
+    if len(data) < 2:
+        raise MeasError(f"{path}: {len(data)} data rows, at least 2 needed")
+    if not np.all(np.isfinite(data)):
+        row = np.nonzero(~np.all(np.isfinite(data), axis=1))[0][0] + 2
+        raise MeasError(f"{path}: NaN or infinite value in row {row}")
+    steps = np.diff(data[:, 0])
+    if np.any(steps <= 0):
+        row = np.nonzero(steps <= 0)[0][0] + 3
+        raise MeasError(f"{path}: time does not increase at row {row}")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def resample_cycles(time, values, f0, stop, cycles, points=POINTS_PER_CYCLE):
+    """Resample a record onto a uniform grid of whole cycles of f0 ending at stop.
+
+    The grid holds cycles * points samples from stop - cycles / f0, stop excluded.
+    A cubic spline through the raw samples is used, since linear interpolation
+    attenuates the tone by about 0.3 dB at 10 samples a cycle. Raises
+    MeasError when the window is outside the record or a raw step exceeds 1/8 cycle.
+    """
+    period = 1 / f0
+    start = stop - cycles * period
+    tolerance = 1e-9 * period
+    if cycles < 1 or start < time[0] - tolerance or stop > time[-1] + tolerance:
+        raise MeasError(f"window {start:.4g} to {stop:.4g} s is outside the record "
+                        f"{time[0]:.4g} to {time[-1]:.4g} s")
+
+    first = max(np.searchsorted(time, start, "right") - 3, 0)
+    last = min(np.searchsorted(time, stop, "left") + 3, len(time))
+    if np.max(np.diff(time[first:last])) > period / 8:
+        raise MeasError(f"time step above 1/8 cycle of {f0:g} Hz in the window "
+                        f"ending at {stop:.4g} s")
+
+    grid = start + np.arange(cycles * points) * (period / points)
+    return CubicSpline(time[first:last], values[first:last])(grid)
+
+
+def tone(time, values, f0, stop, cycles):
+    """Complex peak amplitude of the f0 tone over whole cycles ending at stop.
+
+    time may be uniform or not. The phase is referred to the window start.
+    """
+    uniform = resample_cycles(time, values, f0, stop, cycles)
+    return 2 * np.fft.rfft(uniform)[cycles] / len(uniform)
+
+
+def tone_power_dbm(time, values, f0, stop, cycles, load=LOAD_OHM):
+    """Power in dBm of the f0 tone of a voltage across load, over whole cycles ending at stop."""
+    power = abs(tone(time, values, f0, stop, cycles)) ** 2 / (2 * load)
+    if power <= 0:
+        raise MeasError(f"no tone at {f0:g} Hz in the window ending at {stop:.4g} s")
+    return float(10 * np.log10(power / 1e-3))
+
+
+def mean_over(time, values, start, stop):
+    """Time-weighted mean of a non-uniformly sampled record from start to stop."""
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasError(f"interval {start:.4g} to {stop:.4g} s is outside the record "
+                        f"{time[0]:.4g} to {time[-1]:.4g} s")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(points, time, values)
+    return float(np.sum((samples[1:] + samples[:-1]) * np.diff(points)) / 2 / (stop - start))
+
+
+def tran_figures(path, f0, idle, window):
+    """Figures of one tran_hi wrdata file as a dict, in print order.
+
+    idle is (T0, T1) in s. window is rounded down to whole cycles of f0, and the
+    last and previous windows end at the last time point. vout is the voltage across
+    the 50 ohm load and psup the supply power in W, positive when delivered. Both
+    windows must start at or after T1. vce_ce_max and vcb_cb_max are given only when
+    vce_* or vcb_* columns exist.
+    """
+    columns = read_wrdata(path)
+    for name in ("vout", "psup"):
+        if name not in columns:
+            raise MeasError(f"{path}: no '{name}' column (found {', '.join(columns)})")
+    time, vout, psup = columns["time"], columns["vout"], columns["psup"]
+
+    idle_start, idle_stop = idle
+    if not (time[0] <= idle_start < idle_stop <= time[-1]):
+        raise MeasError(f"{path}: idle window {idle_start:g} to {idle_stop:g} s is not "
+                        f"inside the record {time[0]:g} to {time[-1]:g} s")
+
+    # the small margin keeps 10 / f0 from rounding down to 9 cycles
+    cycles = int(np.floor(window * f0 + 1e-6))
+    if cycles < 1:
+        raise MeasError(f"{path}: window {window:g} s is shorter than one cycle")
+    span = cycles / f0
+    stop = time[-1]
+    if stop - 2 * span < idle_stop:
+        raise MeasError(f"{path}: record after T1 = {idle_stop:g} s holds fewer than two "
+                        f"windows of {cycles} cycles ({2 * span:g} s)")
+
+    try:
+        pout = tone_power_dbm(time, vout, f0, stop, cycles)
+        pout_prev = tone_power_dbm(time, vout, f0, stop - span, cycles)
+    except MeasError as error:
+        raise MeasError(f"{path}: {error}") from None
+    pdc_idle = 1e3 * mean_over(time, psup, idle_start, idle_stop)
+    pdc_drive = 1e3 * mean_over(time, psup, stop - span, stop)
+    if pdc_idle <= 0 or pdc_drive <= 0:
+        raise MeasError(f"{path}: mean psup is not positive (idle {pdc_idle:g} mW, "
+                        f"driven {pdc_drive:g} mW), so its sign is likely reversed")
+
+    figures = {
+        "pout_dbm": pout,
+        "pout_prev_dbm": pout_prev,
+        "pout_drift_db": abs(pout - pout_prev),
+        "pdc_idle_mw": pdc_idle,
+        "pdc_drive_mw": pdc_drive,
+        "pdc_mw": max(pdc_idle, pdc_drive),
+    }
+    for prefix, name in (("vce_", "vce_ce_max"), ("vcb_", "vcb_cb_max")):
+        peaks = [np.max(values) for key, values in columns.items() if key.startswith(prefix)]
+        if peaks:
+            figures[name] = float(max(peaks))
+    return figures

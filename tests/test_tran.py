@@ -1,0 +1,221 @@
+import re
+
+import numpy as np
+import pytest
+
+from bazra_meas import MeasError, read_wrdata, tone_power_dbm, tran_figures
+from helpers import CASES, run_cli, write_wrdata
+
+F0 = 24e9
+PERIOD = 1 / F0
+IDLE = (0.1e-9, 0.9e-9)
+WINDOW = 10 * PERIOD
+
+
+def uneven_time(stop, seed=1):
+    rng = np.random.default_rng(seed)
+    steps = PERIOD * rng.uniform(1 / 40, 1 / 12, int(stop / PERIOD * 40) + 10)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(time[time < stop], stop)
+
+
+def tone_record(path, stop, amplitude=0.8, seed=1, psup=None, **extra):
+    # DC offset and a second harmonic around the tone
+    time = uneven_time(stop, seed)
+    omega = 2 * np.pi * F0
+    vout = 0.3 + amplitude * np.sin(omega * time + 0.4) + 0.2 * np.sin(2 * omega * time + 1.0)
+    if psup is None:
+        psup = np.full_like(time, 0.05)
+    columns = {"v(vout)": vout, "psup": psup(time) if callable(psup) else psup}
+    columns.update({name: signal(time) for name, signal in extra.items()})
+    write_wrdata(path, time, columns)
+    return time
+
+
+# 0.8 V peak into 50 ohm: 0.64 / 100 = 6.4 mW = 8.0618 dBm
+TONE_DBM = 8.0618
+
+
+@pytest.mark.parametrize("window, stop", [
+    (WINDOW, 1e-9 + 25 * PERIOD),
+    (10.5 * PERIOD, 1e-9 + 25.3 * PERIOD),
+], ids=["whole_cycles", "part_cycles"])
+def test_tone_of_known_power(tmp_path, window, stop):
+    tone_record(tmp_path / "tone.dat", stop)
+    figures = tran_figures(tmp_path / "tone.dat", F0, IDLE, window)
+    assert figures["pout_dbm"] == pytest.approx(TONE_DBM, abs=0.05)
+    assert figures["pout_prev_dbm"] == pytest.approx(TONE_DBM, abs=0.05)
+    assert figures["pout_drift_db"] < 0.02
+
+
+def test_tone_power_uniform_and_uneven():
+    omega = 2 * np.pi * F0
+    for time in (np.arange(0, 12.01 * PERIOD, PERIOD / 50), uneven_time(12 * PERIOD, seed=3)):
+        values = 0.3 + 0.8 * np.cos(omega * time) + 0.2 * np.cos(3 * omega * time)
+        assert tone_power_dbm(time, values, F0, time[-1], 10) == pytest.approx(TONE_DBM, abs=0.05)
+
+
+def test_ngspice_record():
+    # tone.sp: 0.8 V peak at 24 GHz, 0.3 V DC and 0.2 V at 48 GHz across 50 ohm, and
+    # psup at 50 mW up to 0.2 ns and 80 mW from 0.21 ns
+    figures = tran_figures(CASES / "tone.dat", F0, (0, 0.2e-9), 0.25e-9)
+    assert figures["pout_dbm"] == pytest.approx(TONE_DBM, abs=0.05)
+    assert figures["pdc_idle_mw"] == pytest.approx(50, abs=0.01)
+    assert figures["pdc_drive_mw"] == pytest.approx(80, abs=0.01)
+    assert "vce_ce_max" not in figures and "vcb_cb_max" not in figures
+
+
+@pytest.mark.parametrize("before, after", [(1.0, 0.9), (0.9, 1.0)], ids=["falling", "rising"])
+def test_drift(tmp_path, before, after):
+    # 1 V peak is 10 dBm and 0.9 V is 10 log10(8.1) = 9.0849 dBm, so the drift is 0.9151 dB
+    stop = 50 * PERIOD
+    time = uneven_time(stop)
+    time = np.union1d(time, [stop - WINDOW])
+    amplitude = np.where(time < stop - WINDOW, before, after)
+    vout = amplitude * np.sin(2 * np.pi * F0 * time)
+    write_wrdata(tmp_path / "drift.dat", time, {"vout": vout, "psup": np.full_like(time, 0.05)})
+    figures = tran_figures(tmp_path / "drift.dat", F0, IDLE, WINDOW)
+    last, previous = (9.0849, 10.0) if after < before else (10.0, 9.0849)
+    assert figures["pout_dbm"] == pytest.approx(last, abs=0.02)
+    assert figures["pout_prev_dbm"] == pytest.approx(previous, abs=0.02)
+    assert figures["pout_drift_db"] == pytest.approx(0.9151, abs=0.02)
+
+
+@pytest.mark.parametrize("idle, drive", [(0.050, 0.080), (0.090, 0.080)],
+                         ids=["drive_higher", "idle_higher"])
+def test_supply_power(tmp_path, idle, drive):
+    # idle level up to 1 ns, then the drive level with a 10 mW ripple at 2 f0
+    def psup(time):
+        ripple = 0.01 * np.sin(4 * np.pi * F0 * time)
+        return np.where(time < 1e-9, idle, drive + ripple)
+
+    tone_record(tmp_path / "supply.dat", 1e-9 + 25 * PERIOD, psup=psup)
+    figures = tran_figures(tmp_path / "supply.dat", F0, IDLE, WINDOW)
+    assert figures["pdc_idle_mw"] == pytest.approx(1e3 * idle, rel=1e-3)
+    assert figures["pdc_drive_mw"] == pytest.approx(1e3 * drive, rel=1e-3)
+    assert figures["pdc_mw"] == pytest.approx(1e3 * max(idle, drive), rel=1e-3)
+
+
+def spike(peak, where):
+    def signal(time):
+        values = np.full_like(time, 0.5)
+        values[where] = peak
+        return values
+    return signal
+
+
+@pytest.mark.parametrize("order", [(1.2, 1.4), (1.4, 1.2)], ids=["second", "first"])
+def test_peak_voltages(tmp_path, order):
+    # peaks at row 5, ahead of the idle window, and at the last row
+    tone_record(tmp_path / "peaks.dat", 1e-9 + 25 * PERIOD,
+                vce_q1=spike(order[0], 5), vce_q2=spike(order[1], -1),
+                vcb_q3=spike(order[0] + 2, -1), vcb_q4=spike(order[1] + 2, 5))
+    figures = tran_figures(tmp_path / "peaks.dat", F0, IDLE, WINDOW)
+    assert figures["vce_ce_max"] == pytest.approx(1.4)
+    assert figures["vcb_cb_max"] == pytest.approx(3.4)
+
+
+def test_cli_format(tmp_path):
+    tone_record(tmp_path / "tone.dat", 1e-9 + 25 * PERIOD,
+                vce_q1=spike(1.2, 5), vcb_q2=spike(3.0, 7))
+    result = run_cli("tran", tmp_path / "tone.dat", "--f0", "24e9", "--idle", "0.1e-9:0.9e-9",
+                     "--window", str(WINDOW))
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == [
+        "pout_dbm", "pout_prev_dbm", "pout_drift_db", "pdc_idle_mw", "pdc_drive_mw", "pdc_mw",
+        "vce_ce_max", "vcb_cb_max"]
+    assert all(re.fullmatch(r"[a-z0-9_]+ = -?\d+\.\d+", line) for line in lines)
+    assert float(lines[0].split(" = ")[1]) == pytest.approx(TONE_DBM, abs=0.05)
+
+
+def garble(text, how):
+    lines = text.splitlines(keepends=True)
+    if how == "empty":
+        return ""
+    if how == "no_header":
+        return "".join(lines[1:])
+    if how == "text_value":
+        lines[20] = lines[20].replace("e", "x", 1)
+        return "".join(lines)
+    if how == "short_row":
+        lines[20] = " ".join(lines[20].split()[:-1]) + "\n"
+        return "".join(lines)
+    if how == "nan":
+        fields = lines[20].split()
+        fields[1] = "nan"
+        lines[20] = " ".join(fields) + "\n"
+        return "".join(lines)
+    if how == "time_order":
+        lines[20], lines[21] = lines[21], lines[20]
+        return "".join(lines)
+    if how == "no_vout":
+        return "".join(lines).replace("v(vout)", "v(vo)  ", 1)
+    if how == "no_psup":
+        return "".join(lines).replace("psup", "pdc ", 1)
+    if how == "too_short":
+        return "".join(lines[:len(lines) * 2 // 3])
+    if how == "coarse":
+        return "".join(lines[:1] + lines[1::12])
+    if how == "binary":
+        return "\x00\x01\x02garbage\x7f\n"
+
+
+GARBLES = {
+    "empty": "empty file",
+    "no_header": "expected time",
+    "text_value": "not a number",
+    "short_row": "row 21 has 2 columns",
+    "nan": "NaN",
+    "time_order": "time does not increase at row 22",
+    "no_vout": "no 'vout' column",
+    "no_psup": "no 'psup' column",
+    "too_short": "fewer than two windows",
+    "coarse": "time step above 1/8 cycle",
+    "binary": "expected time",
+}
+
+
+@pytest.mark.parametrize("how", GARBLES)
+def test_garbled_file_fails(tmp_path, how):
+    tone_record(tmp_path / "good.dat", 1e-9 + 25 * PERIOD)
+    path = tmp_path / f"{how}.dat"
+    path.write_text(garble((tmp_path / "good.dat").read_text(), how))
+    with pytest.raises(MeasError, match=re.escape(path.name)) as error:
+        tran_figures(path, F0, IDLE, WINDOW)
+    assert GARBLES[how] in str(error.value)
+
+
+@pytest.mark.parametrize("idle, window", [
+    ((0.1e-9, 1.5e-9), WINDOW),
+    ((-1e-9, 0.9e-9), WINDOW),
+    (IDLE, 0.5 * PERIOD),
+], ids=["window_before_t1", "idle_outside", "window_under_a_cycle"])
+def test_bad_request_fails(tmp_path, idle, window):
+    tone_record(tmp_path / "good.dat", 1e-9 + 25 * PERIOD)
+    with pytest.raises(MeasError, match="good.dat"):
+        tran_figures(tmp_path / "good.dat", F0, idle, window)
+
+
+def test_reversed_supply_sign_fails(tmp_path):
+    tone_record(tmp_path / "sign.dat", 1e-9 + 25 * PERIOD, psup=lambda time: -0.05 + 0 * time)
+    with pytest.raises(MeasError, match="sign"):
+        tran_figures(tmp_path / "sign.dat", F0, IDLE, WINDOW)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasError, match="absent.dat"):
+        read_wrdata(tmp_path / "absent.dat")
+
+
+@pytest.mark.parametrize("how", ["missing", "short_row"])
+def test_cli_failure(tmp_path, how):
+    path = tmp_path / f"{how}.dat"
+    if how != "missing":
+        tone_record(tmp_path / "good.dat", 1e-9 + 25 * PERIOD)
+        path.write_text(garble((tmp_path / "good.dat").read_text(), how))
+    result = run_cli("tran", path, "--f0", "24e9", "--idle", "0.1e-9:0.9e-9",
+                     "--window", str(WINDOW))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert path.name in result.stderr and len(result.stderr.splitlines()) == 1
