@@ -1,0 +1,69 @@
+.subckt bazra_cbcore e_p e_n c_p c_n vdd gnd i_cb ret1 ret2 ret3 ret4
+
+* slice 1
+xrb1 cbline base1 gnd rppd w=4u l=0.5u ; 50 ohm, symmetry only
+xqp1 c_p base1 e_p gnd npn13G2 Nx=4 ; 0.875 ma a stripe at 27 c
+xqn1 c_n base1 e_n gnd npn13G2 Nx=4
+xcb1 base1 ret1 cap_cmim w=31.5u l=31.5u ; 1.5 pf, resonates with 20 ph near 29 ghz
+
+* slice 2
+xrb2 cbline base2 gnd rppd w=4u l=0.5u
+xqp2 c_p base2 e_p gnd npn13G2 Nx=4
+xqn2 c_n base2 e_n gnd npn13G2 Nx=4
+xcb2 base2 ret2 cap_cmim w=31.5u l=31.5u
+
+* slice 3
+xrb3 cbline base3 gnd rppd w=4u l=0.5u
+xqp3 c_p base3 e_p gnd npn13G2 Nx=4
+xqn3 c_n base3 e_n gnd npn13G2 Nx=4
+xcb3 base3 ret3 cap_cmim w=31.5u l=31.5u
+
+* slice 4
+xrb4 cbline base4 gnd rppd w=4u l=0.5u
+xqp4 c_p base4 e_p gnd npn13G2 Nx=4
+xqn4 c_n base4 e_n gnd npn13G2 Nx=4
+xcb4 base4 ret4 cap_cmim w=31.5u l=31.5u
+
+* replica
+xrr1 cbline rb1 gnd rppd w=4u l=0.5u ; eight slice resistors for 1/8 of the base current
+xrr2 rb1 rb2 gnd rppd w=4u l=0.5u
+xrr3 rb2 rb3 gnd rppd w=4u l=0.5u
+xrr4 rb3 rb4 gnd rppd w=4u l=0.5u
+xrr5 rb4 rb5 gnd rppd w=4u l=0.5u
+xrr6 rb5 rb6 gnd rppd w=4u l=0.5u
+xrr7 rb6 rb7 gnd rppd w=4u l=0.5u
+xrr8 rb7 rep_b gnd rppd w=4u l=0.5u
+xqr vdd rep_b rep_e gnd npn13G2 Nx=1 ; one stripe at the pair's density and collector potential
+xre rep_e gnd gnd rppd w=20u l=2.46u ; 35.5 ohm
+
+* the emitter resistor is 3.5% below 16 x 2.3 ohm. at 36.8 ohm the pair ran 2% above
+* sixteen replicas at tt, and the trim removes that offset.
+
+* reference
+xmn0 i_cb i_cb gnd gnd sg13_hv_nmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; i_cb pin below 0.9 v at -40 c
+xmn1 pbias i_cb gnd gnd sg13_hv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; half of i_cb
+xmp0 pbias pbias vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u ; one 50 ua unit
+xmp1 vref pbias vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
+xrref vref gnd gnd rppd w=10u l=23.6u ; 621 ohm, 31 mv at 50 ua
+
+* error amplifier
+xrs rep_e sense gnd rppd w=0.5u l=19.4u ; 10 kohm, loop-gain hook and rf filter
+xmp2 tail pbias vdd vdd sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; two units
+xmpa fold sense tail vdd sg13_hv_pmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u ; bulk on vdd lifts the sources so the drains stay saturated
+xmpb drive vref tail vdd sg13_hv_pmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+xmna fold fold gnd gnd sg13_hv_nmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u ; gate close to the drive level
+xmnb drive fold gnd gnd sg13_hv_nmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+
+* line driver
+xmp3 cbline pbias vdd vdd sg13_hv_pmos w=220u l=2u ng=22 as=44.8p ad=41.8p ps=249u pd=228.4u ; eleven units, feeds the shunt and base current at ss 1.8 v 125 c
+xmn2 cbline drive gnd gnd sg13_hv_nmos w=400u l=0.5u ng=40 as=79p ad=76p ps=435.8u pd=415.2u ; sinks 3.5 ma at ss 125 c under 1 v of gate
+xcc drive cbline cap_cmim w=25.8u l=25.8u ; 1 pf miller
+xmc drive i_cb cbline gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; start-up clamp, off once the line is above about 0.2 v
+
+* the pair's base conductance turns negative in the low range at 2.2 v and 125 c
+* (avalanche), and without a shunt the loop's dc gain changes sign there. this diode
+* keeps the line's own conductance positive for about 60% of the pull-up current.
+xqsh cbline cbline shunt_e gnd npn13G2 Nx=1
+xrsh shunt_e gnd gnd rppd w=5u l=3.6u ; 200 ohm
+
+.ends bazra_cbcore
