@@ -5,7 +5,8 @@
 .include bazra_cbcore.sp
 .include bazra_obal.sp
 
-.subckt bazra rfin rfout vdd gnd iptat range
+* the cb bias loop is open between line_out and line_in, for loop-gain injection
+.subckt bazra_open rfin rfout vdd gnd iptat range line_out line_in
 
 * bias
 xbias vdd gnd iptat range i_ce i_cas i_cb bazra_bias
@@ -30,12 +31,12 @@ xw_sp e_p gnd cparasitic c=4f
 lw_sn s_n e_n 24p
 xw_sn e_n gnd cparasitic c=4f
 
-* common-base core, each slice's base decoupling returned through 20 pH
-xcb e_p e_n c_p c_n vdd gnd i_cb ret1 ret2 ret3 ret4 bazra_cbcore
-lret1 ret1 gnd 20p
-lret2 ret2 gnd 20p
-lret3 ret3 gnd 20p
-lret4 ret4 gnd 20p
+* common-base core
+xcb e_p e_n c_p c_n vdd gnd rfgnd i_cb line_out line_in bazra_cbcore
+
+* base decoupling returns, 20 ph a slice for four slices in parallel
+* one inductor, because parallel inductors make a loop that has no dc solution
+lrf rfgnd gnd 5p
 
 * collectors to output balun, 40 um a side
 lw_cp c_p p_o 24p
@@ -51,10 +52,15 @@ lw_out out_o rfout 36p
 xw_out rfout gnd cparasitic c=6f
 
 * supply decoupling at the pad
-* the rsil in the larger bank damps the resonance of the supply lead with the on-chip capacitance
+* the rsil in series with the large bank damps the resonance of the bond-wire leads
+* with the on-chip capacitance near 1 ghz
 xcsup1 vdd sret1 cap_cmim w=50u l=50u
 lsret1 sret1 gnd 20p
-xcsup2 vdd sdamp cap_cmim w=80u l=80u
-xrsup2 sdamp sret2 gnd rsil w=10u l=1.4u
+xcsup2 vdd sdamp cap_cmim w=120u l=120u $ 21.6 pf
+xrsup2 sdamp sret2 gnd rsil w=2u l=1.4u $ 5 ohm, lead resonance q under 2
 lsret2 sret2 gnd 20p
+.ends bazra_open
+
+.subckt bazra rfin rfout vdd gnd iptat range
+xcore rfin rfout vdd gnd iptat range line line bazra_open
 .ends bazra

@@ -1,31 +1,39 @@
-.subckt bazra_cbcore e_p e_n c_p c_n vdd gnd i_cb ret1 ret2 ret3 ret4
+.subckt bazra_cbcore e_p e_n c_p c_n vdd gnd rfgnd i_cb line_out line_in
 
 * slice 1
-xrb1 cbline base1 gnd rppd w=4u l=0.5u ; 50 ohm, symmetry only
-xqp1 c_p base1 e_p gnd npn13G2 Nx=4 ; 0.875 ma a stripe at 27 c
-xqn1 c_n base1 e_n gnd npn13G2 Nx=4
-xcb1 base1 ret1 cap_cmim w=31.5u l=31.5u ; 1.5 pf, resonates with 20 ph near 29 ghz
+xrb1 line_in base1 gnd rppd w=4u l=0.5u ; 50 ohm, symmetry only
+xqp1 c_p base1 ep1 gnd npn13G2 Nx=4 ; 0.875 ma a stripe at 27 c
+xqn1 c_n base1 en1 gnd npn13G2 Nx=4
+xrep1 ep1 e_p gnd rsil w=10u l=3.25u ; 2.5 ohm, holds the electrothermal loop gain near 0.35 at 125 c
+xren1 en1 e_n gnd rsil w=10u l=3.25u
+xcb1 base1 rfgnd cap_cmim w=31.5u l=31.5u ; 1.5 pf, resonates with 20 ph near 29 ghz
 
 * slice 2
-xrb2 cbline base2 gnd rppd w=4u l=0.5u
-xqp2 c_p base2 e_p gnd npn13G2 Nx=4
-xqn2 c_n base2 e_n gnd npn13G2 Nx=4
-xcb2 base2 ret2 cap_cmim w=31.5u l=31.5u
+xrb2 line_in base2 gnd rppd w=4u l=0.5u
+xqp2 c_p base2 ep2 gnd npn13G2 Nx=4
+xqn2 c_n base2 en2 gnd npn13G2 Nx=4
+xrep2 ep2 e_p gnd rsil w=10u l=3.25u
+xren2 en2 e_n gnd rsil w=10u l=3.25u
+xcb2 base2 rfgnd cap_cmim w=31.5u l=31.5u
 
 * slice 3
-xrb3 cbline base3 gnd rppd w=4u l=0.5u
-xqp3 c_p base3 e_p gnd npn13G2 Nx=4
-xqn3 c_n base3 e_n gnd npn13G2 Nx=4
-xcb3 base3 ret3 cap_cmim w=31.5u l=31.5u
+xrb3 line_in base3 gnd rppd w=4u l=0.5u
+xqp3 c_p base3 ep3 gnd npn13G2 Nx=4
+xqn3 c_n base3 en3 gnd npn13G2 Nx=4
+xrep3 ep3 e_p gnd rsil w=10u l=3.25u
+xren3 en3 e_n gnd rsil w=10u l=3.25u
+xcb3 base3 rfgnd cap_cmim w=31.5u l=31.5u
 
 * slice 4
-xrb4 cbline base4 gnd rppd w=4u l=0.5u
-xqp4 c_p base4 e_p gnd npn13G2 Nx=4
-xqn4 c_n base4 e_n gnd npn13G2 Nx=4
-xcb4 base4 ret4 cap_cmim w=31.5u l=31.5u
+xrb4 line_in base4 gnd rppd w=4u l=0.5u
+xqp4 c_p base4 ep4 gnd npn13G2 Nx=4
+xqn4 c_n base4 en4 gnd npn13G2 Nx=4
+xrep4 ep4 e_p gnd rsil w=10u l=3.25u
+xren4 en4 e_n gnd rsil w=10u l=3.25u
+xcb4 base4 rfgnd cap_cmim w=31.5u l=31.5u
 
 * replica
-xrr1 cbline rb1 gnd rppd w=4u l=0.5u ; eight slice resistors for 1/8 of the base current
+xrr1 line_in rb1 gnd rppd w=4u l=0.5u ; eight slice resistors for 1/8 of the base current
 xrr2 rb1 rb2 gnd rppd w=4u l=0.5u
 xrr3 rb2 rb3 gnd rppd w=4u l=0.5u
 xrr4 rb3 rb4 gnd rppd w=4u l=0.5u
@@ -55,15 +63,15 @@ xmna fold fold gnd gnd sg13_hv_nmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.7
 xmnb drive fold gnd gnd sg13_hv_nmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
 
 * line driver
-xmp3 cbline pbias vdd vdd sg13_hv_pmos w=220u l=2u ng=22 as=44.8p ad=41.8p ps=249u pd=228.4u ; eleven units, feeds the shunt and base current at ss 1.8 v 125 c
-xmn2 cbline drive gnd gnd sg13_hv_nmos w=400u l=0.5u ng=40 as=79p ad=76p ps=435.8u pd=415.2u ; sinks 3.5 ma at ss 125 c under 1 v of gate
-xcc drive cbline cap_cmim w=25.8u l=25.8u ; 1 pf miller
-xmc drive i_cb cbline gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; start-up clamp, off once the line is above about 0.2 v
+xmp3 line_out pbias vdd vdd sg13_hv_pmos w=220u l=2u ng=22 as=44.8p ad=41.8p ps=249u pd=228.4u ; eleven units, feeds the shunt and base current at ss 1.8 v 125 c
+xmn2 line_out drive gnd gnd sg13_hv_nmos w=400u l=0.5u ng=40 as=79p ad=76p ps=435.8u pd=415.2u ; sinks 3.5 ma at ss 125 c under 1 v of gate
+xcc drive line_out cap_cmim w=25.8u l=25.8u ; 1 pf miller
+xmc drive i_cb line_out gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; start-up clamp, off once the line is above about 0.2 v
 
 * the pair's base conductance turns negative in the low range at 2.2 v and 125 c
 * (avalanche), and without a shunt the loop's dc gain changes sign there. this diode
 * keeps the line's own conductance positive for about 60% of the pull-up current.
-xqsh cbline cbline shunt_e gnd npn13G2 Nx=1
+xqsh line_in line_in shunt_e gnd npn13G2 Nx=1
 xrsh shunt_e gnd gnd rppd w=5u l=3.6u ; 200 ohm
 
 .ends bazra_cbcore

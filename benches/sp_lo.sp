@@ -1,0 +1,29 @@
+sp_lo: s-parameters 1 to 60 ghz, low range
+.include ../ip/bazra.sp
+
+* bond wires and package, supply and return
+vsup sup 0 {vdd}
+lsup sup sup_l 1n
+rsup sup_l vdd 0.1
+lret gnd ret_l 1n
+rret ret_l 0 0.1
+
+* ptat reference and range pin
+biptat gnd ipin i='50u*(temper+273.15)/300.15'
+vipm ipin iptat 0
+rip iptat gnd 1meg
+vrng rsrc 0 0
+rrng rsrc range 1k
+
+xdut rfin rfout vdd gnd iptat range bazra
+
+* 50 ohm ports
+v1 rfin gnd dc 0 ac 1 portnum 1 z0 50
+v2 rfout gnd dc 0 ac 1 portnum 2 z0 50
+.csparam Rbase=50
+
+.control
+sp lin 60 1e9 60e9
+wrs2p sp.s2p
+.endc
+.end

@@ -1,0 +1,55 @@
+spread: high-range s21 at 24 ghz from -40 to 125 c
+.include ../ip/bazra.sp
+
+* bond wires and package, supply and return
+vsup sup 0 {vdd}
+lsup sup sup_l 1n
+rsup sup_l vdd 0.1
+lret gnd ret_l 1n
+rret ret_l 0 0.1
+
+* ptat reference and range pin
+biptat gnd ipin i='50u*(temper+273.15)/300.15'
+vipm ipin iptat 0
+rip iptat gnd 1meg
+vrng rsrc 0 {vdd}
+rrng rsrc range 1k
+
+xdut rfin rfout vdd gnd iptat range bazra
+
+* 50 ohm ports
+v1 rfin gnd dc 0 ac 1 portnum 1 z0 50
+v2 rfout gnd dc 0 ac 1 portnum 2 z0 50
+.csparam Rbase=50
+
+.control
+
+option temp=-40
+op
+let iptat_m40_ua = i(vipm)*1e6
+echo "iptat_m40_ua = $&iptat_m40_ua"
+sp lin 3 23e9 25e9
+wrs2p spread_m40.s2p
+
+option temp=27
+op
+let iptat_27_ua = i(vipm)*1e6
+echo "iptat_27_ua = $&iptat_27_ua"
+sp lin 3 23e9 25e9
+wrs2p spread_27.s2p
+
+option temp=85
+op
+let iptat_85_ua = i(vipm)*1e6
+echo "iptat_85_ua = $&iptat_85_ua"
+sp lin 3 23e9 25e9
+wrs2p spread_85.s2p
+
+option temp=125
+op
+let iptat_125_ua = i(vipm)*1e6
+echo "iptat_125_ua = $&iptat_125_ua"
+sp lin 3 23e9 25e9
+wrs2p spread_125.s2p
+.endc
+.end
