@@ -116,7 +116,8 @@ def tran_figures(path, f0, idle, window):
     last and previous windows end at the last time point. vout is the voltage across
     the 50 ohm load and psup the supply power in W, positive when delivered. Both
     windows must start at or after T1. vce_ce_max and vcb_cb_max are given only when
-    vce_* or vcb_* columns exist.
+    vce_* or vcb_* columns exist, and v2f_cm_mv, the peak of the 2 f0 tone of a
+    vcm column over the last window in mV, only when that column exists.
     """
     columns = read_wrdata(path)
     for name in ("vout", "psup"):
@@ -158,6 +159,12 @@ def tran_figures(path, f0, idle, window):
         "pdc_drive_mw": pdc_drive,
         "pdc_mw": max(pdc_idle, pdc_drive),
     }
+    if "vcm" in columns:
+        try:
+            second = tone(time, columns["vcm"], 2 * f0, stop, 2 * cycles)
+        except MeasError as error:
+            raise MeasError(f"{path}: {error}") from None
+        figures["v2f_cm_mv"] = float(1e3 * abs(second))
     for prefix, name in (("vce_", "vce_ce_max"), ("vcb_", "vcb_cb_max")):
         peaks = [np.max(values) for key, values in columns.items() if key.startswith(prefix)]
         if peaks:

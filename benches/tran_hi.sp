@@ -2,17 +2,19 @@ tran_hi: 24 ghz tone of -2 dbm available, high range
 .include ../ip/bazra.sp
 
 * bond wires and package, supply and return
-vsup sup 0 {vdd}
+* ngspice ties every node named gnd to node 0, so the chip ground is the reference
+* and the supply source floats on its return lead
+vsup sup board {vdd}
 lsup sup sup_l 1n
 rsup sup_l vdd 0.1
-lret gnd ret_l 1n
-rret ret_l 0 0.1
+lret board ret_l 1n
+rret ret_l gnd 0.1
 
 * ptat reference and range pin
 biptat gnd ipin i='50u*(temper+273.15)/300.15'
 vipm ipin iptat 0
 rip iptat gnd 1meg
-vrng rsrc 0 {vdd}
+vrng rsrc board {vdd}
 rrng rsrc range 1k
 
 xdut rfin rfout vdd gnd iptat range bazra
@@ -23,7 +25,7 @@ bsig sig gnd v='vpk*sin(2*3.14159265*24e9*(time-1n))*min(1, max(0, (time-1n)*24e
 rsig sig rfin 50
 rload rfout gnd 50
 
-.save v(rfout) v(gnd) v(sup) i(vsup)
+.save v(rfout) v(sup) v(board) i(vsup)
 .save v(xdut.xcore.xdrv.c1) v(xdut.xcore.xdrv.e1) v(xdut.xcore.out_d) v(xdut.xcore.xdrv.cb)
 .save v(xdut.xcore.c_p) v(xdut.xcore.c_n) v(xdut.xcore.xcb.base1) v(xdut.xcore.xcb.base2) v(xdut.xcore.xcb.base3) v(xdut.xcore.xcb.base4)
 
@@ -32,8 +34,8 @@ set wr_vecnames
 set wr_singlescale
 set numdgt=12
 tran 1p 30n 0 2p
-let vout = v(rfout) - v(gnd)
-let psup = v(sup)*(-i(vsup))
+let vout = v(rfout)
+let psup = (v(sup) - v(board))*(-i(vsup))
 let vce_q1 = v(xdut.xcore.xdrv.c1) - v(xdut.xcore.xdrv.e1)
 let vcb_q2 = v(xdut.xcore.out_d) - v(xdut.xcore.xdrv.cb)
 let vcb_p1 = v(xdut.xcore.c_p) - v(xdut.xcore.xcb.base1)
@@ -44,6 +46,7 @@ let vcb_n1 = v(xdut.xcore.c_n) - v(xdut.xcore.xcb.base1)
 let vcb_n2 = v(xdut.xcore.c_n) - v(xdut.xcore.xcb.base2)
 let vcb_n3 = v(xdut.xcore.c_n) - v(xdut.xcore.xcb.base3)
 let vcb_n4 = v(xdut.xcore.c_n) - v(xdut.xcore.xcb.base4)
-wrdata tran.dat vout psup vce_q1 vcb_q2 vcb_p1 vcb_p2 vcb_p3 vcb_p4 vcb_n1 vcb_n2 vcb_n3 vcb_n4
+let vcm = (v(xdut.xcore.c_p) + v(xdut.xcore.c_n))/2
+wrdata tran.dat vout psup vce_q1 vcb_q2 vcb_p1 vcb_p2 vcb_p3 vcb_p4 vcb_n1 vcb_n2 vcb_n3 vcb_n4 vcm
 .endc
 .end

@@ -219,3 +219,25 @@ def test_cli_failure(tmp_path, how):
     assert result.returncode != 0
     assert result.stdout == ""
     assert path.name in result.stderr and len(result.stderr.splitlines()) == 1
+
+
+def test_second_harmonic_common_mode(tmp_path):
+    # 35 mV peak at 48 GHz beside 0.4 V at 24 GHz and a 1.9 V mean; the 24 GHz tone
+    # must not leak in, and halving the 48 GHz tone must halve the figure
+    omega = 2 * np.pi * F0
+    rng = np.random.default_rng(5)
+    time = np.cumsum(PERIOD * rng.uniform(1 / 80, 1 / 30, 4000))
+    time = np.concatenate(([0.0], time[time < 1e-9 + 25 * PERIOD], [1e-9 + 25 * PERIOD]))
+    readings = []
+    for amplitude in (0.035, 0.0175):
+        vcm = 1.9 + 0.4 * np.sin(omega * time) + amplitude * np.cos(2 * omega * time + 0.3)
+        write_wrdata(tmp_path / "cm.dat", time, {"vout": np.sin(omega * time),
+                                                "psup": np.full_like(time, 0.05), "vcm": vcm})
+        readings.append(tran_figures(tmp_path / "cm.dat", F0, IDLE, WINDOW)["v2f_cm_mv"])
+    assert readings[0] == pytest.approx(35.0, abs=0.5)
+    assert readings[1] == pytest.approx(17.5, abs=0.5)
+
+
+def test_no_common_mode_column(tmp_path):
+    tone_record(tmp_path / "plain.dat", 1e-9 + 25 * PERIOD)
+    assert "v2f_cm_mv" not in tran_figures(tmp_path / "plain.dat", F0, IDLE, WINDOW)

@@ -1,0 +1,46 @@
+supply: on-chip supply impedance and the damping of the bond-wire resonance
+.include ../ip/bazra.sp
+
+* bond wires and package, supply and return
+* ngspice ties every node named gnd to node 0, so the chip ground is the reference
+* and the supply source floats on its return lead
+vsup sup board {vdd}
+lsup sup sup_l 1n
+rsup sup_l vdd 0.1
+lret board ret_l 1n
+rret ret_l gnd 0.1
+
+* ptat reference and range pin
+biptat gnd ipin i='50u*(temper+273.15)/300.15'
+vipm ipin iptat 0
+rip iptat gnd 1meg
+vrng rsrc board {vdd}
+rrng rsrc range 1k
+
+xdut rfin rfout vdd gnd iptat range bazra
+
+rsrc rfin gnd 50
+rload rfout gnd 50
+
+* test current into the chip supply, with the source shorted for ac
+iz gnd vdd dc 0 ac 1
+
+.control
+ac dec 200 100e6 100e9
+let z = mag(v(vdd))
+meas ac zpk max z from=0.2e9 to=5e9
+meas ac fpk when z=zpk
+let zhalf = zpk/sqrt(2)
+meas ac flo when z=zhalf rise=1
+meas ac fhi when z=zhalf fall=last
+let supply_q = fpk/(fhi - flo)
+let supply_peak_ohm = zpk
+let supply_peak_ghz = fpk/1e9
+meas ac z24 find z at=24e9
+let supply_24g_ohm = z24
+echo "supply_q = $&supply_q"
+echo "supply_peak_ohm = $&supply_peak_ohm"
+echo "supply_peak_ghz = $&supply_peak_ghz"
+echo "supply_24g_ohm = $&supply_24g_ohm"
+.endc
+.end
