@@ -24,6 +24,7 @@ rload rfout gnd 50
 
 * the pair's side currents are the currents of the output balun's primary halves
 .save l.xdut.xcore.xobal.lp1#branch l.xdut.xcore.xobal.lp2#branch
+.save @q.xdut.xcore.xcb.xqr.qnpn13g2[ic]
 
 .control
 tran 10p 20n 0 50p
@@ -33,5 +34,10 @@ let cb_imbalance_pct = 200*(abs(ip) - abs(in))/(abs(ip) + abs(in))
 let cb_pair_ma = 1e3*(abs(ip) + abs(in))
 echo "cb_imbalance_pct = $&cb_imbalance_pct"
 echo "cb_pair_ma = $&cb_pair_ma"
+
+* eight devices of four stripes against the one-stripe replica
+meas tran irep avg @q.xdut.xcore.xcb.xqr.qnpn13g2[ic] from=18n to=20n
+let cb_replica_err_pct = 100*((abs(ip) + abs(in))/(32*irep) - 1)
+echo "cb_replica_err_pct = $&cb_replica_err_pct"
 .endc
 .end
