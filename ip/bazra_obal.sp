@@ -1,13 +1,15 @@
 * output balun: centre-tapped primary on the collectors, secondary into the 50 ohm port
-.subckt bazra_obal c_p c_n vdd out gnd lph=103p ls=166p wcp=7u wcs=10u kw=0.8 kh=0.6
+.subckt bazra_obal c_p c_n vdd out gnd lph=100p ls=150p lf=50p wcp=6.3u wcs=10.6u wtr=14.2u kw=0.8 kh=0.5
 .param w0='2*3.14159265*24e9'
+
+* whole primary and the coupling of each half to the secondary
 .param lp='2*lph*(1+kh)' kph='kw*sqrt(2*(1+kh))/2'
-.param rph='w0*lp/20' rs='w0*ls/10'
+.param rph='w0*lph*(1+kh)/10' rs='w0*ls/10' rf='w0*lf/10'
 
 * primary halves, q of 10 on the whole winding
 lp1 c_p pa {lph}
-rp1 pa vdd {rph}
-lp2 vdd pb {lph}
+rp1 pa ct {rph}
+lp2 ct pb {lph}
 rp2 pb c_n {rph}
 
 * secondary
@@ -23,7 +25,18 @@ cep c_p gnd 10f
 cen c_n gnd 10f
 ceo out gnd 10f
 
-* centre-tap decoupling, 20 pH return
+* centre-tap trap
+* each half keeps lph (1 - kh) for common mode, which with the collector capacitance
+* resonates near 2f. the centre tap is fed from vdd through lf and held capacitive at
+* 48 ghz by its own cap, so the collectors' common mode is series-resonant near 2f.
+* the rsil across lf damps the centre tap's own resonance near 30 ghz.
+lf1 vdd fa {lf}
+rf1 fa ct {rf}
+xrfd vdd ct gnd rsil w=2u l=4.5u ; about 20 ohm
+xctr ct tret cap_cmim w={wtr} l={wtr} ; 0.3 pf
+ltret tret gnd 20p
+
+* supply decoupling, 20 pH return
 xcdec vdd dret cap_cmim w=40u l=40u
 ldret dret gnd 20p
 
