@@ -3,6 +3,7 @@ import math
 import sys
 
 from .errors import MeasError
+from .ring import ring_figures
 from .sparams import s21_spread, sparam_figures
 from .settle import settle_figures
 from .tran import tran_figures
@@ -29,6 +30,16 @@ def segments(texts):
         except argparse.ArgumentTypeError as error:
             raise MeasError(f"segment '{text}': {error}") from None
     return named
+
+
+def labelled(texts):
+    files = {}
+    for text in texts:
+        label, _, path = text.partition("=")
+        if not label.isidentifier() or not path:
+            raise MeasError(f"'{text}' is not LABEL=FILE")
+        files[label] = path
+    return files
 
 
 def main(argv=None):
@@ -58,12 +69,19 @@ def main(argv=None):
     settle.add_argument("--compare", type=span, required=True, help="T0:T1, drift of each column")
     settle.add_argument("--band", type=float, default=0.01, help="relative settling band")
 
+    ring = commands.add_parser("ring", help="Q of the slowest ring above a corner, per wrdata file")
+    ring.add_argument("files", nargs="+", metavar="LABEL=FILE")
+    ring.add_argument("--start", type=float, required=True, help="s, after the kick")
+    ring.add_argument("--corner", type=float, default=5e9, help="high-pass corner, Hz")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "sparams":
             figures = sparam_figures(args.file, args.f0, args.band, args.match_band)
         elif args.command == "spread":
             figures = {"s21_spread_db": s21_spread(args.files, args.f0)}
+        elif args.command == "ring":
+            figures = ring_figures(labelled(args.files), args.start, args.corner)
         elif args.command == "settle":
             figures = settle_figures(args.file, segments(args.segment), args.compare, args.band)
         else:

@@ -33,6 +33,9 @@ xren4 en4 e_n gnd rsil w=10u l=3.25u
 xcb4 base4 rfgnd cap_cmim w=31.5u l=31.5u
 
 * replica
+* rhalf is the dc resistance of one interstage secondary half, w0 lhalf (1 + k) / 10
+.param rhalf=2.15
+.param rsec='16*rhalf'
 xrr1 line_in rb1 gnd rppd w=4u l=0.5u ; eight slice resistors for 1/8 of the base current
 xrr2 rb1 rb2 gnd rppd w=4u l=0.5u
 xrr3 rb2 rb3 gnd rppd w=4u l=0.5u
@@ -41,18 +44,19 @@ xrr5 rb4 rb5 gnd rppd w=4u l=0.5u
 xrr6 rb5 rb6 gnd rppd w=4u l=0.5u
 xrr7 rb6 rb7 gnd rppd w=4u l=0.5u
 xrr8 rb7 rep_b gnd rppd w=4u l=0.5u
-xqr vdd rep_b rep_e gnd npn13G2 Nx=1 ; one stripe at the pair's density and collector potential
-xre rep_e gnd gnd rppd w=20u l=2.46u ; 35.5 ohm
-
-* the emitter resistor is 3.5% below 16 x 2.3 ohm. at 36.8 ohm the pair ran 2% above
-* sixteen replicas at tt, and the trim removes that offset.
+xqr vdd rep_b rep_d gnd npn13G2 Nx=1 ; one stripe at the pair's density and collector potential
+xrd1 rep_d rep_d1 gnd rsil w=10u l=3.25u ; four device ballasts for a quarter of the area
+xrd2 rep_d1 rep_d2 gnd rsil w=10u l=3.25u
+xrd3 rep_d2 rep_d3 gnd rsil w=10u l=3.25u
+xrd4 rep_d3 rep_e gnd rsil w=10u l=3.25u
+xre rep_e gnd gnd rppd w=20u l={(rsec-3.5)*20.006u/260} ; 16 secondary halves, 34.4 ohm; the two heads add 3.5 ohm
 
 * reference
 xmn0 i_cb i_cb gnd gnd sg13_hv_nmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; i_cb pin below 0.9 v at -40 c
 xmn1 pbias i_cb gnd gnd sg13_hv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; half of i_cb
 xmp0 pbias pbias vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u ; one 50 ua unit
 xmp1 vref pbias vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
-xrref vref gnd gnd rppd w=10u l=23.6u ; 621 ohm, 31 mv at 50 ua
+xrref vref gnd gnd rppd w=10u l={(17.9*rsec-7)*10.006u/260} ; 17.9 rsec sets 0.875 ma in the replica whatever rhalf and the rppd sheet
 
 * error amplifier
 xrs rep_e sense gnd rppd w=0.5u l=19.4u ; 10 kohm, loop-gain hook and rf filter
