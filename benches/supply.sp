@@ -29,10 +29,10 @@ iz gnd vdd dc 0 ac 1
 ac dec 200 100e6 100e9
 let z = mag(v(vdd))
 meas ac zpk max z from=0.2e9 to=5e9
-meas ac fpk when z=zpk
 let zhalf = zpk/sqrt(2)
 meas ac flo when z=zhalf rise=1
 meas ac fhi when z=zhalf fall=last
+let fpk = sqrt(flo*fhi)
 let supply_q = fpk/(fhi - flo)
 let supply_peak_ohm = zpk
 let supply_peak_ghz = fpk/1e9

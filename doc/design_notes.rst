@@ -42,3 +42,19 @@ Vectors across analyses in the loop bench
 bench lost each phase margin when the next analysis began. Each margin is now kept in
 a control-language variable, and the voltage-injection result is read back from its
 own plot by name (``{$vplot}.tv``).
+
+Common-mode ring between decoupling banks
+-----------------------------------------
+
+The first ``cmkick`` runs read a common-mode ring at 19.8 GHz with a Q of 32 on the
+collectors, in both ranges. It was the loop through the 3.75 pF supply bank and the
+balun cold-end capacitors, each with 20 pH of return, whose only loss was the MIM
+series resistance. A 1.3 ohm rsil in series with the supply bank removed it, and the
+slowest ring is now near 70 GHz with a Q of about 6.
+
+Flat record in the ring fit
+---------------------------
+
+Once the 20 GHz ring was gone, the emitters' record after 0.35 ns held only a few
+microvolts, and the mode fit of the low range failed. The fit now starts at 0.25 ns,
+just after the kick, where the passives' own ring is still well above the floor.

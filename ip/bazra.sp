@@ -54,7 +54,8 @@ xw_out rfout gnd cparasitic c=6f
 * supply decoupling at the pad
 * the rsil in series with the large bank damps the resonance of the bond-wire leads
 * with the on-chip capacitance near 1 ghz
-xcsup1 vdd sret1 cap_cmim w=50u l=50u
+xcsup1 vdd sdamp1 cap_cmim w=50u l=50u
+xrsup1 sdamp1 sret1 gnd rsil w=4u l=0.6u $ 1.3 ohm, damps the ring between this bank and the balun decoupling near 20 ghz
 lsret1 sret1 gnd 20p
 xcsup2 vdd sdamp cap_cmim w=120u l=120u $ 21.6 pf
 xrsup2 sdamp sret2 gnd rsil w=2u l=1.4u $ 5 ohm, lead resonance q under 2

@@ -49,7 +49,7 @@ xrd1 rep_d rep_d1 gnd rsil w=10u l=3.25u ; four device ballasts for a quarter of
 xrd2 rep_d1 rep_d2 gnd rsil w=10u l=3.25u
 xrd3 rep_d2 rep_d3 gnd rsil w=10u l=3.25u
 xrd4 rep_d3 rep_e gnd rsil w=10u l=3.25u
-xre rep_e gnd gnd rppd w=20u l={(rsec-3.5)*20.006u/260} ; 16 secondary halves, 34.4 ohm; the two heads add 3.5 ohm
+xre rep_e gnd gnd rppd w=20u l={(rsec-3.5)*20.006u/260} ; 16 secondary halves, 10.9 ohm; the two heads add 3.5 ohm
 
 * reference
 xmn0 i_cb i_cb gnd gnd sg13_hv_nmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; i_cb pin below 0.9 v at -40 c
