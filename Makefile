@@ -1,8 +1,8 @@
 PYTHON ?= python3
 VENV := build/venv
-BENCHES := sp_hi sp_lo spread tran_hi match loop powerup
+BENCHES := sp_hi sp_lo spread tran_hi match loop powerup supply cmkick balun hog
 
-.PHONY: all venv test pytest signoff tt clean
+.PHONY: all venv test pytest signoff tt review clean
 
 all: test
 
@@ -19,9 +19,14 @@ pytest: venv
 signoff: venv
 	signoff run signoff/bazra.toml
 
-# every bench at the typical corner, for design work
+# every bench at the typical corner, nominal devices
 tt: venv
-	for bench in $(BENCHES); do signoff sim signoff/bazra.toml $$bench --corner tt || exit 1; done
+	for bench in $(BENCHES); do signoff sim signoff/bazra.toml $$bench --corner tt --samples 0 || exit 1; done
+
+# design-review runs, recorded in doc/design_review.rst
+review: venv
+	signoff sim review/review.toml decoupling --corner ff_cold --samples 0
+	signoff sim review/review.toml base_return --corner ff_cold --samples 0
 
 test: pytest signoff
 	@echo "open items (signoff/pending):"

@@ -51,6 +51,7 @@ def main(argv=None):
     sparams.add_argument("--f0", type=float, default=24e9)
     sparams.add_argument("--band", type=span, default=(1e9, 60e9), help="K and B1 band, Hz")
     sparams.add_argument("--match-band", type=span, default=(23e9, 25e9), help="S11 band, Hz")
+    sparams.add_argument("--label", help="prefix of the printed names, for several files in one run")
 
     spread = commands.add_parser("spread", help="S21 spread at f0 over several .s2p")
     spread.add_argument("files", nargs="+")
@@ -93,8 +94,9 @@ def main(argv=None):
         print(f"bazra_meas {args.command}: {error}", file=sys.stderr)
         return 1
 
+    prefix = f"{args.label}_" if getattr(args, "label", None) else ""
     for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+        print(f"{prefix}{name} = {value:.4f}")
     return 0
 
 

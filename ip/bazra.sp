@@ -6,7 +6,7 @@
 .include bazra_obal.sp
 
 * the cb bias loop is open between line_out and line_in, for loop-gain injection
-.subckt bazra_open rfin rfout vdd gnd iptat range line_out line_in
+.subckt bazra_open rfin rfout vdd gnd iptat range line_out line_in lrfgnd=5p wsup1=50u wsup2=120u
 
 * bias
 xbias vdd gnd iptat range i_ce i_cas i_cb bazra_bias
@@ -36,7 +36,7 @@ xcb e_p e_n c_p c_n vdd gnd rfgnd i_cb line_out line_in bazra_cbcore
 
 * base decoupling returns, 20 ph a slice for four slices in parallel
 * one inductor, because parallel inductors make a loop that has no dc solution
-lrf rfgnd gnd 5p
+lrf rfgnd gnd {lrfgnd}
 
 * collectors to output balun, 40 um a side
 lw_cp c_p p_o 24p
@@ -54,10 +54,10 @@ xw_out rfout gnd cparasitic c=6f
 * supply decoupling at the pad
 * the rsil in series with the large bank damps the resonance of the bond-wire leads
 * with the on-chip capacitance near 1 ghz
-xcsup1 vdd sdamp1 cap_cmim w=50u l=50u
+xcsup1 vdd sdamp1 cap_cmim w={wsup1} l={wsup1}
 xrsup1 sdamp1 sret1 gnd rsil w=4u l=0.6u $ 1.3 ohm, damps the ring between this bank and the balun decoupling near 20 ghz
 lsret1 sret1 gnd 20p
-xcsup2 vdd sdamp cap_cmim w=120u l=120u $ 21.6 pf
+xcsup2 vdd sdamp cap_cmim w={wsup2} l={wsup2} $ 21.6 pf
 xrsup2 sdamp sret2 gnd rsil w=2u l=1.4u $ 5 ohm, lead resonance q under 2
 lsret2 sret2 gnd 20p
 .ends bazra_open

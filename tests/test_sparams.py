@@ -98,6 +98,12 @@ def test_cli_format():
     assert name == "s21_spread_db" and float(value) == pytest.approx(15.563, abs=1e-3)
 
 
+def test_cli_label():
+    plain = run_cli("sparams", "tests/cases/series50.s2p").stdout.splitlines()
+    labelled = run_cli("sparams", "tests/cases/series50.s2p", "--label", "bare").stdout.splitlines()
+    assert labelled == ["bare_" + line for line in plain]
+
+
 def garble(text, how):
     lines = text.splitlines(keepends=True)
     if how == "empty":
