@@ -1,8 +1,7 @@
-.subckt bazra_drv rfin out vdd gnd i_ce i_cas wblk=25u lin=540p wsh=3u rdeg=2 rbf=1k
+.subckt bazra_drv rfin out vdd gnd i_ce i_cas wblk=25u lin=200p wsh=3u wdeg=11u rbf=1k
 
 * resistor lengths from the nominal sheet and head resistance
-* rsil 40u wide is 7/40.01u ohm a micron plus 0.225 ohm of heads, rppd 1u wide is 257 ohm a micron plus 70 ohm
-.param ldeg={(rdeg-0.225)*40.01e-6/7}
+* rppd 1u wide is 257 ohm a micron plus 70 ohm
 .param lbf={(rbf-70)*1e-6/257}
 .param lbf8={(8*rbf-70)*1e-6/257}
 
@@ -13,10 +12,17 @@ rin lm b '2*3.14159265*24e9*lin/10'
 xcsh m gnd cap_cmim w={wsh} l={wsh}
 xrbf line_ce b gnd rppd w=1u l={lbf}
 
+* input termination
+* the 60 ohm shunt sets the base drive, so the gain no longer follows q1's input
+* impedance, which moves with transit time and base resistance over temperature
+xrterm b bterm gnd rppd w=4u l=0.654u $ 60 ohm
+xcterm bterm tret cap_cmim w=40u l=40u $ 2.4 pf
+ltret tret gnd 20p
+
 * common emitter
 xq1a c1 b e1 gnd npn13G2 Nx=4
 xq1b c1 b e1 gnd npn13G2 Nx=4
-xrdeg e1 ge gnd rsil w=40u l={ldeg}
+xrdeg e1 ge gnd rppd w={wdeg} l=0.5u $ 18 ohm, rppd because rsil rises by half from -40 to 125 c and takes the gain with it
 lge ge gnd 20p
 
 * cascode
@@ -29,7 +35,7 @@ lcret cret gnd 20p
 * replica, one stripe of q1's eight
 xrrb line_ce rep_b gnd rppd w=1u l={lbf8} $ 8 rbf
 xqr1 rep_c rep_b rep_e gnd npn13G2 Nx=1
-xrre rep_e gnd gnd rsil w=5u l={ldeg} $ 8 rdeg, same length as rdeg
+xrre rep_e gnd gnd rppd w={wdeg/8} l=0.5u $ 8 rdeg, same length as rdeg
 xrrcb line_cas rep_cb gnd rppd w=1u l=5.95u $ 1.6 kohm, 8 times the cascode feed
 xqr2 vdd rep_cb rep_c gnd npn13G2 Nx=1
 
@@ -39,11 +45,11 @@ xrpd rep_c gnd gnd rppd w=0.5u l=97u $ 50 kohm, under 1% of the replica current
 
 * ce reference, i_ce into 100 rdeg
 xmn_ref i_ce i_ce ref_ce gnd sg13_hv_nmos w=80u l=2u ng=8 as=17p ad=13.6p ps=103.4u pd=82.72u $ pin under 0.95 v at ss -40 c
-xrref1 ref_ce ref1 gnd rsil w=2u l={ldeg} $ 20 rdeg each
-xrref2 ref1 ref2 gnd rsil w=2u l={ldeg}
-xrref3 ref2 ref3 gnd rsil w=2u l={ldeg}
-xrref4 ref3 ref4 gnd rsil w=2u l={ldeg}
-xrref5 ref4 gnd gnd rsil w=2u l={ldeg}
+xrref1 ref_ce ref1 gnd rppd w={wdeg/20} l=0.5u $ 20 rdeg each, same type as rdeg
+xrref2 ref1 ref2 gnd rppd w={wdeg/20} l=0.5u
+xrref3 ref2 ref3 gnd rppd w={wdeg/20} l=0.5u
+xrref4 ref3 ref4 gnd rppd w={wdeg/20} l=0.5u
+xrref5 ref4 gnd gnd rppd w={wdeg/20} l=0.5u
 
 * bias units of a quarter of i_ce
 xmn_leg pbias i_ce leg gnd sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u $ quarter of the reference diode
@@ -61,14 +67,14 @@ xmn_oce line_ce xce gnd gnd sg13_hv_nmos w=180u l=1u ng=18 as=34p ad=30.6p ps=20
 xmp_lce line_ce pbias vdd vdd sg13_hv_pmos w=200u l=2u ng=10 as=40.8p ad=34p ps=244.08u pd=203.4u $ ten units, q1 base current under drive
 xcc_ce xce zce cap_cmim w=13u l=13u $ 0.25 pf
 xrz_ce zce line_ce gnd rppd w=1u l=3.62u $ 1 kohm
-xcce line_ce gnd cap_cmim w=52u l=52u $ 4 pf, slows the droop when drive starts
 
 * cascode target, i_cas with a share of a junction
 * a plain resistor would make the target ptat, too low at -40 c and too high for the amplifier at 125 c
+* the ptat share also carries q1's emitter drop, so q1 keeps about 0.46 v of vce
 xmp_vbe vbe pbias vdd vdd sg13_hv_pmos w=60u l=2u ng=3 as=13.6p ad=13.6p ps=81.36u pd=81.36u $ three units, keeps the junction fed at -40 c in the low range
 xqvbe vbe vbe gnd gnd npn13G2 Nx=1
-xrx vbe i_cas gnd rppd w=1u l=41.75u $ 10.8 kohm
-xrt i_cas gnd gnd rppd w=1u l=24.44u $ 6.35 kohm
+xrx vbe i_cas gnd rppd w=1u l=55.68u $ 14.38 kohm
+xrt i_cas gnd gnd rppd w=1u l=32.57u $ 8.44 kohm
 
 * cascode line amplifier
 xrs_cas rep_c sense_cas gnd rppd w=1u l=38.6u $ 10 kohm, loop-gain injection point

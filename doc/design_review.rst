@@ -1,0 +1,147 @@
+Design review
+=============
+
+The plan was reviewed three times before design work, and once more as a list of
+cases, by reviewers who had no part in it. Nothing was simulated in those reviews. The
+table keeps each finding with its failing case, its severity, the fix that was made or
+the reason for none, and the test or run that covers it. Findings 12 to 15 are also the
+cases 1 to 4 of the last list. Results are from the schematic, in the runs named.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - At 2.2 V and 125 C avalanche reverses the CB pair's base current, 1 to 2 mA out
+       of the bases. A source-only line driver lets the line rise and the bias runs away.
+     - likely miss
+     - The CB line driver is push-pull and sinks at least 3 mA. Slice base resistors
+       are 50 ohm.
+     - ``loop`` and ``tran_hi`` at every corner at 2.2 V (``bias_pm``, ``vcb_cb``).
+       RESULT_1
+   * - 2
+     - A replica at a lower VCE runs cooler than the pair, so the pair idles 22 to 34%
+       high.
+     - likely miss
+     - Each replica has its devices' current density and collector potential, and
+       copies their DC emitter drop (secondary half and 2.5 ohm ballast). The CB
+       replica's collector is on ``vdd``.
+     - ``match`` prints ``cb_replica_err_pct``, the pair current against 32 times the
+       one-stripe replica. RESULT_2
+   * - 3
+     - Both stages rectify under -2 dBm, so driven DC power exceeds the idle budget.
+     - likely miss
+     - Gain cut toward 16 dB and idle toward 84 mW, with Q1's base feed and emitter
+       degeneration limiting its rectification.
+     - ``tran_hi`` prints ``pdc_idle_mw`` and ``pdc_drive_mw``, and ``pdc_hi`` takes
+       the larger. RESULT_3
+   * - 4
+     - The saturated-power sum was wrong, leaving ``pout_hi`` at ss_cold with 0.1 to
+       0.6 dB of margin.
+     - risk
+     - About 100 ohm differential at the collectors and at most 1.2 dB of output balun
+       loss.
+     - ``balun`` (``obal_loss``) and ``tran_hi`` at ss_cold (``pout_hi``). RESULT_4
+   * - 5
+     - Deep in compression at 2.2 V the CB collector-base peak reaches 3.0 to 3.25 V.
+     - risk
+     - The output stage is current-limited at 2.2 V into about 100 ohm.
+     - ``tran_hi`` at 2.2 V at every corner (``vcb_cb``). The +4 dBm run is not built.
+       RESULT_5
+   * - 6
+     - The thermal time constant is about 5 ns, so a 3 ns transient reads the junctions
+       25 to 32% settled.
+     - risk
+     - ``tran_hi`` runs until the last two windows agree within 0.1 dB and prints
+       ``pout_drift_db``. A 30 ns run sets the length.
+     - RESULT_6
+   * - 7
+     - A centre-tapped winding with the half resistance and k = 1 has a differential Q
+       of 20, flattering gain by about 0.6 dB.
+     - risk
+     - Q is set on the whole winding, and the halves are coupled at k = 0.5.
+     - ``balun`` prints the Q of each winding and each balun's loss. RESULT_7
+   * - 8
+     - A planted fault of a doubled CB replica area moves ``pout_hi`` by 0.5 dB at most
+       and would not be caught.
+     - blocks
+     - The fault becomes an extra CB mirror leg, caught by ``pdc_hi``.
+     - Lands with the model. Not built yet, and on the pending list.
+   * - 9
+     - PTAT bias holds gm, not gain at 24 GHz, so a gm-set driver spreads 2.6 to 3.5 dB.
+     - likely miss
+     - The driver's gain is set by its passives and a small emitter degeneration.
+     - ``spread`` at every corner (``s21_spread``). RESULT_9
+   * - 10
+     - An ``iptat`` fixed at the corner's temperature gives about 5 dB of false spread.
+     - risk
+     - ``iptat`` is a behavioural source on ``temper`` in every bench.
+     - RESULT_10
+   * - 11
+     - About 80 pH on the cascode base makes its emitter impedance negative near 60 GHz.
+     - risk
+     - Every decoupling return carries its estimated inductance, at least 20 pH.
+     - ``review/base_return.sp`` at ff_cold. RESULT_11
+   * - 12
+     - With an ideal supply the on-chip decoupling sat across zero impedance, so
+       deleting it changed no figure.
+     - likely miss
+     - Every bench feeds the supply through 1 nH and 0.1 ohm in each lead. The large
+       pad bank carries 5 ohm of damping and the small one 1.3 ohm.
+     - ``supply`` (``supply_q`` at most 2, every corner) and ``review/decoupling.sp``
+       at ff_cold. RESULT_12
+   * - 13
+     - At 125 C and 2.2 V one CB device can take most of its side's current through
+       electrothermal feedback.
+     - risk
+     - A 2.5 ohm rsil emitter ballast on every CB device.
+     - ``hog``: 20 mismatch samples driven at 125 C and 2.2 V (``hog_tj``, and
+       ``hog_share`` printed). RESULT_13
+   * - 14
+     - A common-mode oscillation of the CB pair passes every stability row, and the
+       halves at k = 1 removed that mode's inductance.
+     - likely miss
+     - Centre-tapped halves at k = 0.5.
+     - ``cmkick`` in both ranges at every corner (``cm_q_hi``, ``cm_q_lo``). RESULT_14
+   * - 15
+     - The CB base capacitors' return inductance vanished on extraction.
+     - risk
+     - The base capacitors return on the port ``rfgnd``, and the top level puts 5 pH
+       (20 pH a slice) from ``rfgnd`` to ``gnd``.
+     - In the schematic now. The extracted runs wait for the drawn core.
+   * - 16
+     - The output halves' common-mode inductance resonates with the collector
+       capacitance near 2f, which deepens the collector troughs.
+     - likely miss
+     - The output balun's centre tap is fed through 50 pH with its own 0.3 pF trap
+       capacitor, series-resonant near 48 GHz, and a 20 ohm rsil damps its 30 GHz
+       resonance.
+     - ``balun`` (``obal_zcm48``) and ``tran_hi`` (``v2f_cm_mv``). RESULT_16
+   * - 17
+     - The CB bias loop lay inside the drawn core with no port, so the loop bench could
+       not reach it after extraction.
+     - blocks
+     - ``bazra_open`` opens the loop between ``line_out`` and ``line_in``, and ``loop``
+       injects there by voltage and current.
+     - ``loop`` at every corner at 1.8 and 2.2 V (``bias_pm``). RESULT_17
+   * - 18
+     - A late-over-early decay ratio fails a sound design and, widened, passes a high-Q
+       mode.
+     - risk
+     - The common-mode voltages are high-passed above 5 GHz and the slowest ring's Q
+       is printed.
+     - ``cmkick``. RESULT_18
+   * - 19
+     - ``hog`` probed junctions by instance name, which extraction renumbers.
+     - risk
+     - Not fixed yet. ``hog`` still names the thermal nodes and emitter nets of the
+       schematic, which holds while the core is not drawn.
+     - On the pending list with the drawn core.
