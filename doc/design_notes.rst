@@ -58,3 +58,67 @@ Flat record in the ring fit
 Once the 20 GHz ring was gone, the emitters' record after 0.35 ns held only a few
 microvolts, and the mode fit of the low range failed. The fit now starts at 0.25 ns,
 just after the kick, where the passives' own ring is still well above the floor.
+
+Driver gain and drift under drive
+---------------------------------
+
+The first driver set its gain by gm and a high-Q series match, which gave 25.8 dB of
+S21 and 2.7 dB of spread over temperature. Under -2 dBm its base current rose about
+five times, the slow CE loop let the CE line droop 76 mV over 15 ns, and the output
+power drifted by 0.5 dB in a 30 ns run. A 60 ohm base termination now sets the base
+drive, the match inductance is 200 pH, and the degeneration is an rppd, because the
+rsil's temperature coefficient raised it by half from -40 to 125 C and took the hot
+gain with it. The replica and reference resistors use the same rppd. The 4 pF on the
+CE line cost 10 degrees of loop margin without helping the settling, and was removed.
+
+Q1 headroom with more degeneration
+----------------------------------
+
+The larger emitter drop left Q1 with 0.42 V of VCE. The PTAT share of the cascode
+target now carries that drop as well, so Q1 keeps about 0.46 to 0.53 V from -40 to
+125 C.
+
+Gain after the balun rework
+---------------------------
+
+The reworked interstage balun lost 2.1 dB less than the first one, and the whole gain
+at tt rose to 21.3 dB with the new driver. The degeneration was raised from 6.7 ohm to
+18 ohm (``wdeg`` 11 um), which gives 16.5 dB.
+
+Low-range operating point
+-------------------------
+
+With 18 ohm of degeneration the low-range operating point at tt failed. The first
+Newton step sent a junction temperature to NaN, and gmin and source stepping could not
+recover. Raising gmin from 1e-12 to 1e-11 S, in every simulation, removed the failure
+at all four corners without moving the figures.
+
+Cascode base capacitor fault
+----------------------------
+
+The planned fault, the cascode base capacitor written 100 times too small, was run on
+a copy at the four corners. ``k_min`` fell from 400 to 1400 down to 22 to 33 and S21
+barely moved, so ``k_hi`` does not catch it in this design. The fault is not planted
+until a row that it fails is found.
+
+Operating point of the loop bench
+---------------------------------
+
+After the Miller capacitor of the CE line amplifier was raised, the loop bench's
+operating point failed at tt, while the same circuit converged in the other benches.
+A 1 Gohm shunt from every node to ground (``rshunt``) made it converge in every bench,
+and moves no DC current by more than a nanoampere a volt.
+
+CE loop margin at ff_cold
+-------------------------
+
+Without the 4 pF on the CE line, the CE loop's phase margin was 43.9 degrees at ff_cold
+and 1.8 V. The Miller capacitor of the CE line amplifier went from 0.25 pF to 0.5 pF,
+which gives 60 degrees there.
+
+Supply resonance at ff_cold
+---------------------------
+
+With 5 ohm of damping the lead resonance's Q was 2.14 at ff_cold, where the MIM
+capacitance is highest and the rsil lowest. The damping resistor is now 8 ohm, which
+gives 1.73 there and 1.25 at tt.

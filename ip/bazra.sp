@@ -58,7 +58,7 @@ xcsup1 vdd sdamp1 cap_cmim w={wsup1} l={wsup1}
 xrsup1 sdamp1 sret1 gnd rsil w=4u l=0.6u $ 1.3 ohm, damps the ring between this bank and the balun decoupling near 20 ghz
 lsret1 sret1 gnd 20p
 xcsup2 vdd sdamp cap_cmim w={wsup2} l={wsup2} $ 21.6 pf
-xrsup2 sdamp sret2 gnd rsil w=2u l=1.4u $ 5 ohm, lead resonance q under 2
+xrsup2 sdamp sret2 gnd rsil w=2u l=2.2u $ 8 ohm, holds the lead resonance q under 2 at every corner
 lsret2 sret2 gnd 20p
 .ends bazra_open
 

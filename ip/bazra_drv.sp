@@ -65,7 +65,7 @@ xmn_dce dce dce gnd gnd sg13_hv_nmos w=40u l=4u ng=4 as=10.2p ad=6.8p ps=62.04u 
 xmn_mce xce dce gnd gnd sg13_hv_nmos w=40u l=4u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 xmn_oce line_ce xce gnd gnd sg13_hv_nmos w=180u l=1u ng=18 as=34p ad=30.6p ps=206.8u pd=186.12u $ density of the mirror at idle
 xmp_lce line_ce pbias vdd vdd sg13_hv_pmos w=200u l=2u ng=10 as=40.8p ad=34p ps=244.08u pd=203.4u $ ten units, q1 base current under drive
-xcc_ce xce zce cap_cmim w=13u l=13u $ 0.25 pf
+xcc_ce xce zce cap_cmim w=18.3u l=18.3u $ 0.5 pf, 60 degrees at ff_cold
 xrz_ce zce line_ce gnd rppd w=1u l=3.62u $ 1 kohm
 
 * cascode target, i_cas with a share of a junction
