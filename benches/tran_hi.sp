@@ -33,7 +33,8 @@ rload rfout gnd 50
 set wr_vecnames
 set wr_singlescale
 set numdgt=12
-tran 1p 30n 0 2p
+* 10 ns, because a 30 ns run at tt held the output within 0.1 db of its final value from 4 ns on
+tran 1p 10n 0 2p
 let vout = v(rfout)
 let psup = (v(sup) - v(board))*(-i(vsup))
 let vce_q1 = v(xdut.xcore.xdrv.c1) - v(xdut.xcore.xdrv.e1)
