@@ -122,3 +122,19 @@ Supply resonance at ff_cold
 With 5 ohm of damping the lead resonance's Q was 2.14 at ff_cold, where the MIM
 capacitance is highest and the rsil lowest. The damping resistor is now 8 ohm, which
 gives 1.73 there and 1.25 at tt.
+
+CB junction rise under drive at 125 C and 2.2 V
+-----------------------------------------------
+
+The ``hog`` row (highest CB junction rise at most 60 K over 20 mismatch samples, driven
+at -2 dBm, 125 C and 2.2 V) is missed. The nominal run reads 49.4 K, because the pair's
+DC current under drive is about three times its idle current there, and the samples
+spread from 30.9 K to 62.3 K, three of them above 60 K. The largest device's share of
+its side stays at 1.15 or less, so the spread is in the pair's total current, not in
+the sharing between slices.
+
+Attempt 1 replaced the one-stripe CB replica by four one-stripe devices, so that the
+pair's current would follow a replica area with half the sigma. The samples then
+spread from 30.2 K to 65.3 K, two above 60 K, so the replica's area draw is not the
+cause. The change was taken back, because it cost 2.6 mA of idle current for nothing.
+The row stays open.
