@@ -4,8 +4,10 @@ Design review
 The plan was reviewed three times before design work, and once more as a list of
 cases, by reviewers who had no part in it. Nothing was simulated in those reviews. The
 table keeps each finding with its failing case, its severity, the fix that was made or
-the reason for none, and the test or run that covers it. Findings 12 to 15 are also the
-cases 1 to 4 of the last list. Results are from the schematic, in the runs named.
+the reason for none, and the test or run that covers it. Findings 12 to 15 were raised
+again as a separate list of cases after the plan was fixed. Results are from the
+schematic. Unless a row names another run, they come from the whole sign-off run of
+2026-12-22 on the circuits of commit 54db324.
 
 Findings
 --------
@@ -26,7 +28,7 @@ Findings
      - The CB line driver is push-pull and sinks at least 3 mA. Slice base resistors
        are 50 ohm.
      - ``loop`` and ``tran_hi`` at every corner at 2.2 V (``bias_pm``, ``vcb_cb``).
-       RESULT_1
+       At ss_hot and 2.2 V the lowest loop margin is 61.1 degrees (``loop``). A private operating-point deck, not kept, forced 3 mA out of the CB base line at ss_hot and 2.2 V: the line driver sank 3.2 mA and the loop held, with the pair 6.5% high.
    * - 2
      - A replica at a lower VCE runs cooler than the pair, so the pair idles 22 to 34%
        high.
@@ -35,40 +37,40 @@ Findings
        copies their DC emitter drop (secondary half and 2.5 ohm ballast). The CB
        replica's collector is on ``vdd``.
      - ``match`` prints ``cb_replica_err_pct``, the pair current against 32 times the
-       one-stripe replica. RESULT_2
+       one-stripe replica. ``match`` at tt: 2.4%, and ff_cold 3.0%, ss_cold 3.3%, ss_hot 2.0% and tt at 125 C 1.2%, all within 5% (``replica_track`` at every corner).
    * - 3
      - Both stages rectify under -2 dBm, so driven DC power exceeds the idle budget.
      - likely miss
      - Gain cut toward 16 dB and idle toward 84 mW, with Q1's base feed and emitter
        degeneration limiting its rectification.
      - ``tran_hi`` prints ``pdc_idle_mw`` and ``pdc_drive_mw``, and ``pdc_hi`` takes
-       the larger. RESULT_3
+       the larger. 30 ns ``tran_hi`` at tt: 86.3 mW idle and 99.8 mW driven, against 120 mW.
    * - 4
      - The saturated-power sum was wrong, leaving ``pout_hi`` at ss_cold with 0.1 to
        0.6 dB of margin.
      - risk
      - About 100 ohm differential at the collectors and at most 1.2 dB of output balun
        loss.
-     - ``balun`` (``obal_loss``) and ``tran_hi`` at ss_cold (``pout_hi``). RESULT_4
+     - ``balun`` (``obal_loss``) and ``tran_hi`` at ss_cold (``pout_hi``). ``obal_loss`` at most 1.11 dB at every corner. ``pout_hi`` at ss_cold: 9.37 dBm.
    * - 5
      - Deep in compression at 2.2 V the CB collector-base peak reaches 3.0 to 3.25 V.
      - risk
      - The output stage is current-limited at 2.2 V into about 100 ohm.
      - ``tran_hi`` at 2.2 V at every corner (``vcb_cb``). The +4 dBm run is not built.
-       RESULT_5
+       Highest ``vcb_cb_max`` 2.97 V, at ff_cold and 2.2 V.
    * - 6
      - The thermal time constant is about 5 ns, so a 3 ns transient reads the junctions
        25 to 32% settled.
      - risk
      - ``tran_hi`` runs until the last two windows agree within 0.1 dB and prints
        ``pout_drift_db``. A 30 ns run sets the length.
-     - RESULT_6
+     - A 30 ns ``tran_hi`` at tt held the output power within 0.1 dB of its 30 ns value (11.85 dBm) from 4 ns on, with the largest excursion 0.08 dB at 8 ns, and the supply power within 1.5 mW. The bench now runs 10 ns, and the whole sign-off run takes about 11 minutes on 8 cores.
    * - 7
      - A centre-tapped winding with the half resistance and k = 1 has a differential Q
        of 20, flattering gain by about 0.6 dB.
      - risk
      - Q is set on the whole winding, and the halves are coupled at k = 0.5.
-     - ``balun`` prints the Q of each winding and each balun's loss. RESULT_7
+     - ``balun`` prints the Q of each winding and each balun's loss. Q of 9.89 to 9.95 for the four windings at tt (read at 1 GHz and scaled). Loss 1.21 to 1.23 dB (interstage) and 1.10 to 1.11 dB (output) at the four corners.
    * - 8
      - A planted fault of a doubled CB replica area moves ``pout_hi`` by 0.5 dB at most
        and would not be caught.
@@ -79,17 +81,17 @@ Findings
      - PTAT bias holds gm, not gain at 24 GHz, so a gm-set driver spreads 2.6 to 3.5 dB.
      - likely miss
      - The driver's gain is set by its passives and a small emitter degeneration.
-     - ``spread`` at every corner (``s21_spread``). RESULT_9
+     - ``spread`` at every corner (``s21_spread``). 0.49 to 0.90 dB at the four corners, against 3 dB.
    * - 10
      - An ``iptat`` fixed at the corner's temperature gives about 5 dB of false spread.
      - risk
      - ``iptat`` is a behavioural source on ``temper`` in every bench.
-     - RESULT_10
+     - ``spread`` prints 38.8, 50.0, 59.7 and 66.3 uA at -40, 27, 85 and 125 C.
    * - 11
      - About 80 pH on the cascode base makes its emitter impedance negative near 60 GHz.
      - risk
      - Every decoupling return carries its estimated inductance, at least 20 pH.
-     - ``review/base_return.sp`` at ff_cold. RESULT_11
+     - ``review/base_return.sp`` at ff_cold. At ff_cold, 0, 50 and 100 pH on the cascode base return (and a quarter of that on ``rfgnd``) give ``k_min`` of 872, 455 and 157, with B1 at 0.194, so the amplifier stays stable with five times the estimated return inductance.
    * - 12
      - With an ideal supply the on-chip decoupling sat across zero impedance, so
        deleting it changed no figure.
@@ -97,20 +99,20 @@ Findings
      - Every bench feeds the supply through 1 nH and 0.1 ohm in each lead. The large
        pad bank carries 5 ohm of damping and the small one 1.3 ohm.
      - ``supply`` (``supply_q`` at most 2, every corner) and ``review/decoupling.sp``
-       at ff_cold. RESULT_12
+       at ff_cold. ``supply_q`` from 1.16 to 1.73 over the four corners. At ff_cold, removing the pad decoupling moved ``k_min`` from 1397 to 1476 and S21 by less than 0.01 dB, because the balun cold-end capacitors still hold ``vdd`` at 24 GHz.
    * - 13
      - At 125 C and 2.2 V one CB device can take most of its side's current through
        electrothermal feedback.
      - risk
      - A 2.5 ohm rsil emitter ballast on every CB device.
      - ``hog``: 20 mismatch samples driven at 125 C and 2.2 V (``hog_tj``, and
-       ``hog_share`` printed). RESULT_13
+       ``hog_share`` printed). Missed and open: 30.9 to 62.3 K over the samples, three above 60 K, with 49.4 K in the nominal run. ``hog_share`` is at most 1.15. One attempt, four replica stripes, did not move it (design notes).
    * - 14
      - A common-mode oscillation of the CB pair passes every stability row, and the
        halves at k = 1 removed that mode's inductance.
      - likely miss
      - Centre-tapped halves at k = 0.5.
-     - ``cmkick`` in both ranges at every corner (``cm_q_hi``, ``cm_q_lo``). RESULT_14
+     - ``cmkick`` in both ranges at every corner (``cm_q_hi``, ``cm_q_lo``). ``cm_q_hi`` and ``cm_q_lo`` from 3.2 to 6.7 over the four corners, against 20.
    * - 15
      - The CB base capacitors' return inductance vanished on extraction.
      - risk
@@ -124,21 +126,21 @@ Findings
      - The output balun's centre tap is fed through 50 pH with its own 0.3 pF trap
        capacitor, series-resonant near 48 GHz, and a 20 ohm rsil damps its 30 GHz
        resonance.
-     - ``balun`` (``obal_zcm48``) and ``tran_hi`` (``v2f_cm_mv``). RESULT_16
+     - ``balun`` (``obal_zcm48``) and ``tran_hi`` (``v2f_cm_mv``). ``obal_zcm48`` 7.1 to 11.1 ohm at the four corners, against 20 ohm. ``v2f_cm_mv`` is 22.8 (11.7 to 38.0 over the corners) mV at tt.
    * - 17
      - The CB bias loop lay inside the drawn core with no port, so the loop bench could
        not reach it after extraction.
      - blocks
      - ``bazra_open`` opens the loop between ``line_out`` and ``line_in``, and ``loop``
        injects there by voltage and current.
-     - ``loop`` at every corner at 1.8 and 2.2 V (``bias_pm``). RESULT_17
+     - ``loop`` at every corner at 1.8 and 2.2 V (``bias_pm``). Lowest ``bias_pm`` 60.1 degrees, at ff_cold and 1.8 V, in the CE loop. The CB loop has at least 79 degrees.
    * - 18
      - A late-over-early decay ratio fails a sound design and, widened, passes a high-Q
        mode.
      - risk
      - The common-mode voltages are high-passed above 5 GHz and the slowest ring's Q
        is printed.
-     - ``cmkick``. RESULT_18
+     - ``cmkick``. The first runs found a 19.8 GHz ring with a Q of 32, set by the supply bank and the balun decoupling (see the design notes). It was damped. Now the slowest ring is the passives' own, with a Q of 3.2 to 6.7.
    * - 19
      - ``hog`` probed junctions by instance name, which extraction renumbers.
      - risk

@@ -6,10 +6,12 @@ npn13G2 under a common-base device) feeds an interstage balun, whose centre-tapp
 secondary drives the emitters of a differential common-base output pair. The pair's
 collectors feed an output balun into the 50 ohm output. A PTAT reference current,
 scaled by a range-switched mirror network, sets every stage current, so that each
-stage's transconductance holds over temperature. The common-base pair is used for its
-isolation and because its swing is bounded by collector-base breakdown rather than
-collector-emitter breakdown (Cryogenic operation of a 24 GHz MMIC SiGe HBT medium power
-amplifier, section 2).
+stage's transconductance holds over temperature. The common-emitter first stage and
+common-base second stage follow the two-stage amplifier of "Cryogenic operation of a
+24 GHz MMIC SiGe HBT medium power amplifier" (section 2), where the common-base stage
+was chosen for its higher power gain at 24 GHz and its larger bias voltage. Here the
+pair is also used for its isolation and because its swing is bounded by collector-base
+rather than collector-emitter breakdown.
 
 ```
  iptat --> [ bazra_bias: HV-MOS mirrors, range switch ] <-- range
@@ -23,7 +25,35 @@ amplifier, section 2).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is extracted yet), in the whole
+sign-off run `signoff run signoff/bazra.toml` of 2026-12-22 on the circuits of commit
+54db324, except the 30 ns record, which is one `tran_hi` run at tt in the same
+session. Corners are tt (2.0 V, 27 C), ss_cold (1.8 V, -40 C), ss_hot (1.8 V, 125 C)
+and ff_cold (2.2 V, -40 C).
+
+| figure | limit | tt | worst corner |
+|---|---|---|---|
+| S21 at 24 GHz, high range | at least 12 dB | 16.5 dB | 13.8 dB (ss_hot) |
+| S21 at 24 GHz, low range | at least 8 dB | 14.4 dB | 11.8 dB (ss_hot) |
+| output power, -2 dBm in, high range | at least 8 dBm | 11.9 dBm | 9.4 dBm (ss_cold) |
+| output power over 20 mismatch samples, tt | at least 8 dBm | 10.9 to 12.9 dBm | |
+| S21 spread, -40 to 125 C | at most 3 dB | 0.58 dB | 0.90 dB (ss_cold, ss_hot) |
+| Rollett K, 1 to 60 GHz, lowest of both ranges | above 1 | 873 | 415 (ss_hot) |
+| B1, 1 to 60 GHz, lowest of both ranges | above 0 | 0.194 | 0.193 (ff_cold) |
+| Q1 peak VCE at 2.2 V, -2 dBm in | at most 1.5 V | 0.67 V | 1.01 V (ff_cold) |
+| CB devices' peak VCB at 2.2 V, -2 dBm in | at most 3.5 V | 2.28 V | 2.97 V (ff_cold) |
+| DC power at 2.0 V, idle and driven | at most 120 mW | 86.3 and 99.8 mW | |
+| bias loops' phase margin at 1.8 and 2.2 V | at least 45 deg | 64.1 deg | 60.1 deg (ff_cold) |
+| S11, 23 to 25 GHz (stretch) | at most -10 dB | -24.2 dB | -20.2 dB (ff_cold) |
+| CB pair imbalance, 3 sigma of 20 samples (stretch) | within 10% | -12.0 to +10.2% | |
+| bond-wire resonance Q | at most 2 | 1.25 | 1.73 (ff_cold) |
+| slowest CB common-mode ring Q, both ranges | at most 20 | 6.2 | 6.7 (ff_cold) |
+| collector common-mode impedance at 48 GHz | at most 20 ohm | 7.1 ohm | 11.1 ohm (ff_cold) |
+| highest CB junction rise, -2 dBm, 125 C, 2.2 V, 20 samples | at most 60 K | 62.3 K, missed | |
+
+The 30 ns `tran_hi` run at tt held the output power within 0.1 dB of its final
+11.85 dBm from 4 ns on, so the bench runs 10 ns. The model, its peak PAE and the
+drawn core are not built yet.
 
 ## Interface
 
