@@ -34,37 +34,23 @@ rload rfout gnd 50
 
 .control
 tran 1p 12n 0 5p
-set rises = ( )
+
+* equal ballast resistors, so the drop across each is its device's share
+let rise = vector(8)
+let drop = vector(8)
+let index = 0
 foreach side p n
   foreach slice 1 2 3 4
-    meas tran rise avg v(xdut.xcore.xcb.xq{$side}{$slice}.t) from=10n to=12n
-    set rises = ( $rises $&rise )
+    meas tran junction avg v(xdut.xcore.xcb.xq{$side}{$slice}.t) from=10n to=12n
+    let across = v(xdut.xcore.xcb.e{$side}{$slice}) - v(xdut.xcore.e_{$side})
+    meas tran ballast avg across from=10n to=12n
+    let rise[index] = junction
+    let drop[index] = ballast
+    let index = index + 1
   end
-end
-let rise = vector(8)
-let index = 0
-foreach value $rises
-  let rise[index] = $value
-  let index = index + 1
 end
 let tj_rise_max_k = vecmax(rise)
 echo "tj_rise_max_k = $&tj_rise_max_k"
-
-* equal ballast resistors, so the drop across each is its device's share
-set drops = ( )
-foreach side p n
-  foreach slice 1 2 3 4
-    let across = v(xdut.xcore.xcb.e{$side}{$slice}) - v(xdut.xcore.e_{$side})
-    meas tran drop avg across from=10n to=12n
-    set drops = ( $drops $&drop )
-  end
-end
-let drop = vector(8)
-let index = 0
-foreach value $drops
-  let drop[index] = $value
-  let index = index + 1
-end
 let share_p = drop[0,3]/mean(drop[0,3])
 let share_n = drop[4,7]/mean(drop[4,7])
 let slice_max_ratio = max(vecmax(share_p), vecmax(share_n))
