@@ -138,3 +138,34 @@ pair's current would follow a replica area with half the sigma. The samples then
 spread from 30.2 K to 65.3 K, two above 60 K, so the replica's area draw is not the
 cause. The change was taken back, because it cost 2.6 mA of idle current for nothing.
 The row stays open.
+
+Interstage balun loss
+---------------------
+
+The first interstage balun lost 3.3 dB, because an untuned 304 pH secondary drove the
+13 ohm differential load of the CB emitters. A 90 pH secondary with 0.5 pF across it
+brought the loss to 1.21 dB.
+
+Output common mode at 2f
+------------------------
+
+With the output halves at k = 0.5, each keeps 50 pH for common mode against about
+55 fF a collector, and the collectors' common-mode impedance at 48 GHz was 20.9 ohm.
+Even a perfect short at the centre tap would leave about 22 ohm. The centre tap is now
+fed from ``vdd`` through 50 pH with its own 0.3 pF trap capacitor, which gives 7.1 ohm.
+The trap added a centre-tap resonance near 30 GHz, which a 20 ohm rsil across the 50 pH
+damps to about 40 ohm with a low Q.
+
+Interstage primary tuning in place
+----------------------------------
+
+The interstage primary resonated at 25.3 GHz in the whole circuit, because the driver
+loads the node harder than its 29 fF suggests. The tuning capacitor went from 5.2 um
+to 6.0 um square.
+
+Low-range pass of the common-mode kick
+--------------------------------------
+
+The second pass of ``cmkick`` failed to find its operating point after the high-range
+transient, and an ``alter`` placed before ``reset`` was silently undone. The bench now
+resets first and then switches the range pin.
