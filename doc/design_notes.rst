@@ -2,7 +2,11 @@ Design notes
 ============
 
 Each entry is a failure met while building the amplifier, with its cause and the fix
-that was made.
+that was made. Every figure here is from the schematic. The figures come from
+single-bench runs (``signoff sim signoff/bazra.toml BENCH --corner C``) made on
+2026-12-22 while each failure was being fixed. The driver drift and the first two
+balun designs were measured in private decks built on the same benches, which were
+not kept.
 
 Chip ground tied to the simulator's ground
 ------------------------------------------
