@@ -1,21 +1,11 @@
 sp_lo: s-parameters 1 to 60 ghz, low range
 .include ../ip/bazra.sp
 
-* bond wires and package, supply and return
-* ngspice ties every node named gnd to node 0, so the chip ground is the reference
-* and the supply source floats on its return lead
-vsup sup board {vdd}
-lsup sup sup_l 1n
-rsup sup_l vdd 0.1
-lret board ret_l 1n
-rret ret_l gnd 0.1
+.include harness.sp
 
-* ptat reference and range pin
-biptat gnd ipin i='50u*(temper+273.15)/300.15'
-vipm ipin iptat 0
-rip iptat gnd 1meg
+* supply and range pin
+vsup sup board {vdd}
 vrng rsrc board 0
-rrng rsrc range 1k
 
 xdut rfin rfout vdd gnd iptat range bazra
 
