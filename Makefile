@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 BENCHES := sp_hi sp_lo spread tran_hi match loop powerup supply cmkick balun hog
 
-.PHONY: all venv test pytest signoff tt review clean
+.PHONY: all venv test pytest signoff tt review layout clean
 
 all: test
 
@@ -18,6 +18,9 @@ pytest: venv
 
 signoff: venv
 	signoff run signoff/bazra.toml
+
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bazra_cbcore.py
 
 # every bench at the typical corner, nominal devices
 tt: venv

@@ -1,0 +1,382 @@
+import os
+import pya
+
+# pair device and emitter ballast, kept in step with ip/bazra_cbcore.sp
+NX = 4
+BALLAST_W = 10.0
+BALLAST_L = 3.25
+
+STRIPE_PITCH = 1.85
+PITCH = 12.1
+REPLICA_SLOT = 11.0
+OUTPUT = "build/gds/bazra_cbcore.gds"
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+top = layout.create_cell("bazra_cbcore")
+
+LAYERS = {"Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "Via1": 19,
+          "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126, "TopVia2": 133,
+          "TopMetal2": 134, "NWell": 31, "ThickGateOx": 44}
+
+
+def um(text):
+    return float(text.rstrip("u"))
+
+
+def place(name, params, x, y, flip=False):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, 0, flip, x, y)))
+    return cell
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(layout.layer(LAYERS[layer], 0)).insert(
+        pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def label(text, layer, x, y):
+    top.shapes(layout.layer(LAYERS[layer], 25)).insert(pya.DText(text, x, y))
+
+
+def stack(bottom, upper, x, y, columns=3, rows=3, top_columns=1, top_rows=1):
+    place("via_stack", {"b_layer": bottom, "t_layer": upper, "vn_columns": columns,
+                        "vn_rows": rows, "vt1_columns": top_columns, "vt1_rows": top_rows,
+                        "vt2_columns": top_columns, "vt2_rows": top_rows}, x, y)
+
+
+def topvia2(x1, y1, x2, y2):
+    # 0.9 um cuts at 2 um pitch, 0.5 um inside the overlap of both top metals
+    nx = max(1, int((abs(x2 - x1) - 1.9) // 2.0) + 1)
+    ny = max(1, int((abs(y2 - y1) - 1.9) // 2.0) + 1)
+    x0 = (x1 + x2) / 2 - (nx - 1) * 1.0
+    y0 = (y1 + y2) / 2 - (ny - 1) * 1.0
+    for i in range(nx):
+        for j in range(ny):
+            box("TopVia2", x0 + i * 2.0 - 0.45, y0 + j * 2.0 - 0.45,
+                x0 + i * 2.0 + 0.45, y0 + j * 2.0 + 0.45)
+
+
+def mos(kind, w, l, ng, x, y):
+    """HV MOS with its gate strapped on top, odd strips on Metal1 below, even ones on Metal2."""
+    place(kind, {"w": w, "l": l, "ng": ng}, x, y)
+    finger = um(w) / ng
+    pitch = um(l) + 0.38
+    strips = [x + 0.07 + k * pitch for k in range(ng + 1)]
+    gates = [x + 0.34 + k * pitch for k in range(ng)]
+
+    # gate strap
+    box("GatPoly", gates[0], y + finger + 0.18, gates[-1] + um(l), y + finger + 0.68)
+    for g in gates:
+        c = g + um(l) / 2
+        box("Cont", c - 0.08, y + finger + 0.35, c + 0.08, y + finger + 0.51)
+    box("Metal1", gates[0] - 0.05, y + finger + 0.28, gates[-1] + um(l) + 0.05, y + finger + 0.6)
+
+    # source bar
+    for s in strips[0::2]:
+        box("Metal1", s, y - 0.9, s + 0.16, y)
+    box("Metal1", strips[0], y - 0.9, strips[-1] + 0.16, y - 0.5)
+
+    # drain bar
+    rows = max(1, int((min(finger, 3.2) - 0.4) // 0.41))
+    low = y + finger - 0.4 - rows * 0.41 if finger > 3 else y + 0.2
+    for d in strips[1::2]:
+        stack("Metal1", "Metal2", d + 0.08, low + rows * 0.205, columns=1, rows=rows)
+    box("Metal2", strips[1] - 0.03, low - 0.05, strips[-1 if ng % 2 else -2] + 0.19,
+        low + rows * 0.41 + 0.05)
+    return {"gate": y + finger + 0.44, "source": y - 0.7, "drain": low + rows * 0.205,
+            "left": x, "right": strips[-1] + 0.16}
+
+
+# device row: dummy, p n n p, replica, p n n p, dummy
+middle = (NX - 1) * STRIPE_PITCH / 2
+slots = [REPLICA_SLOT / 2 + PITCH / 2 + k * PITCH for k in range(5)]
+centres = [-s for s in reversed(slots)] + [0.0] + slots
+sides = ["gnd", "p", "n", "n", "p", "rep", "p", "n", "n", "p", "gnd"]
+slice_of = [None, 1, 1, 2, 2, None, 3, 3, 4, 4, None]
+BALLAST_Y = -4.75 - BALLAST_L
+E_INNER = (-16.0, -11.0)
+E_OUTER = (-25.0, -20.0)
+C_INNER = (-3.25, 0.75)
+C_OUTER = (3.0, 7.0)
+BOTTOM = -37.0
+CAP_Y = 13.0
+CAP = 31.5
+CAP_GAP = 1.7
+STRAP = 8.0
+TOP = CAP_Y + CAP + 0.6 + STRAP
+
+for cx, side in zip(centres, sides):
+    if side == "rep":
+        continue
+    x0 = cx - middle
+    place("npn13G2", {"Nx": NX}, x0, 0, flip=True)
+    if side == "gnd":
+        outer = -1 if cx < 0 else 1
+        bar = cx + outer * 3.9
+        box("Metal1", cx + outer * 3.6, -1.46, bar + outer * 0.8, -1.02)
+        box("Metal1", cx + outer * 3.6, 1.02, bar + outer * 0.8, 1.26)
+        box("Metal1", bar, -1.46, bar + outer * 0.8, 1.26)
+        box("Metal2", cx + outer * 3.6, -0.5, bar + outer * 0.8, 0.5)
+        stack("Metal1", "Metal2", bar + outer * 0.4, 0, columns=1, rows=2)
+        box("Metal1", bar, -1.46, bar + outer * 0.8, BOTTOM + 3.0)
+        place("ptap1", {"w": "1u", "l": "6u"}, cx + outer * 7.1 - 0.5, -3.0)
+        box("Metal1", bar, -0.4, cx + outer * 7.1, 0.4)
+        continue
+
+    # collector: Metal1 apron below the flipped device, up to TopMetal1
+    box("Metal1", cx - 3.7, -3.3, cx + 3.7, -1.02)
+    for u in (-2.75, 2.75):
+        stack("Metal1", "TopMetal1", cx + u, -2.3)
+    box("TopMetal1", cx - 3.7, -3.4, cx + 3.7, -1.2)
+    if side == "n":
+        topvia2(cx - 3.7, -3.4, cx + 3.7, -1.2)
+    else:
+        box("TopMetal1", cx - 1.5, -3.4, cx + 1.5, C_OUTER[1])
+        topvia2(cx - 1.5, C_OUTER[0], cx + 1.5, C_OUTER[1])
+
+    # emitter down to its ballast, ballast down to its bus
+    box("Metal2", cx - 1.9, -4.68, cx + 1.9, -0.77)
+    stack("Metal1", "Metal2", cx, -4.55, columns=8, rows=1)
+    place("rsil", {"w": "%gu" % BALLAST_W, "l": "%gu" % BALLAST_L}, cx - BALLAST_W / 2, BALLAST_Y)
+    tap = BALLAST_Y - 1.3
+    box("Metal1", cx - 1.8, tap, cx + 1.8, BALLAST_Y - 0.07)
+    stack("Metal1", "TopMetal1", cx, tap, columns=6, rows=2, top_columns=3)
+    track = E_INNER if side == "n" else E_OUTER
+    box("TopMetal1", cx - 1.5, track[0], cx + 1.5, tap + 0.8)
+    topvia2(cx - 1.5, track[0], cx + 1.5, track[1])
+
+# slices: base bridge, base resistor under line_in, base stack up to the capacitor
+LINE_IN = (17.4, 18.6)
+RB_Y = LINE_IN[0] - 1.43
+mids = [(centres[i] + centres[i + 1]) / 2 for i in (1, 3, 6, 8)]
+cap_x = [(k - 1.5) * (CAP + CAP_GAP) - CAP / 2 for k in range(4)]
+for mid, cx in zip(mids, cap_x):
+    box("Metal1", mid - PITCH / 2 - 3.7, 1.02, mid + PITCH / 2 + 3.7, 1.26)
+    box("Metal1", mid - 0.5, 1.02, mid + 0.5, RB_Y - 0.13)
+    stack("Metal1", "TopMetal1", mid, 2.2)
+    box("TopMetal1", mid - 1.5, 1.25, mid + 1.5, CAP_Y + 2.0)
+    place("rppd", {"w": "4u", "l": "0.5u"}, mid - 2, RB_Y)
+    box("Metal1", mid - 1.98, RB_Y + 0.63, mid + 1.98, LINE_IN[1])
+    stack("Metal1", "Metal2", mid, LINE_IN[0] + 0.6, columns=6, rows=2)
+    place("cmim", {"w": "%gu" % CAP, "l": "%gu" % CAP}, cx, CAP_Y)
+box("Metal2", -75.0, LINE_IN[0], 72.0, LINE_IN[1])
+
+# rfgnd strap on the bottom plates
+box("Metal5", cap_x[0] - 0.6, CAP_Y + CAP, cap_x[3] + CAP + 0.6, TOP)
+
+# collector buses, fed from the centre at the top edge
+box("TopMetal2", centres[1] - 3.7, C_INNER[0], centres[-2] + 3.7, C_INNER[1])
+box("TopMetal2", centres[1] - 3.7, C_OUTER[0], centres[-2] + 3.7, C_OUTER[1])
+FEED = 4.0
+box("TopMetal2", -FEED - 1.5, C_OUTER[0], -FEED + 1.5, TOP)
+box("TopMetal1", FEED - 1.5, C_INNER[0], FEED + 1.5, C_OUTER[1] + 4.2)
+topvia2(FEED - 1.5, C_INNER[0], FEED + 1.5, C_INNER[1])
+box("TopMetal2", FEED - 1.5, C_OUTER[1] + 2.2, FEED + 1.5, TOP)
+topvia2(FEED - 1.5, C_OUTER[1] + 2.2, FEED + 1.5, C_OUTER[1] + 4.2)
+
+# emitter buses, fed from the centre at the bottom edge
+box("TopMetal2", centres[1] - 3.7, E_INNER[0], centres[-2] + 3.7, E_INNER[1])
+box("TopMetal2", centres[1] - 3.7, E_OUTER[0], centres[-2] + 3.7, E_OUTER[1])
+box("TopMetal2", -FEED - 1.5, BOTTOM, -FEED + 1.5, E_OUTER[1])
+box("TopMetal1", FEED - 1.5, E_OUTER[0] - 4.2, FEED + 1.5, E_INNER[1])
+topvia2(FEED - 1.5, E_INNER[0], FEED + 1.5, E_INNER[1])
+box("TopMetal2", FEED - 1.5, BOTTOM, FEED + 1.5, E_OUTER[0] - 2.2)
+topvia2(FEED - 1.5, E_OUTER[0] - 4.2, FEED + 1.5, E_OUTER[0] - 2.2)
+
+# replica: one stripe, eight base resistors above, four ballasts below
+place("npn13G2", {"Nx": 1}, 0, 0, flip=True)
+box("Metal1", -0.9, 1.02, 0.9, 4.22)
+for k in range(8):
+    place("rppd", {"w": "4u", "l": "0.5u"}, -2, 4.35 + k * 1.66)
+    if k:
+        box("Metal1", -1.98, 4.35 + k * 1.66 - 1.03, 1.98, 4.35 + k * 1.66 - 0.13)
+box("Metal1", -1.98, 4.35 + 7 * 1.66 + 0.63, 1.98, LINE_IN[1])
+stack("Metal1", "Metal2", 0, LINE_IN[0] + 0.6, columns=6, rows=2)
+box("Metal2", -0.6, -0.77, 0.6, -4.68)
+stack("Metal1", "Metal2", 0, -4.55, columns=2, rows=1)
+BALLAST_PITCH = BALLAST_L + 1.4
+for k in range(4):
+    y = BALLAST_Y - k * BALLAST_PITCH
+    place("rsil", {"w": "%gu" % BALLAST_W, "l": "%gu" % BALLAST_L}, -BALLAST_W / 2, y)
+    if k:
+        box("Metal1", -BALLAST_W / 2 + 0.02, y + BALLAST_L + 0.07, BALLAST_W / 2 - 0.02, y + BALLAST_PITCH - 0.07)
+REP_E = BALLAST_Y - 3 * BALLAST_PITCH
+place("rppd", {"w": "20u", "l": "0.565u"}, -10, REP_E - 2.2)
+box("Metal1", -4.0, REP_E - 2.2 + 0.565 + 0.13, 4.0, REP_E - 0.07)
+box("Metal1", -9.0, BOTTOM + 3.0, 9.0, REP_E - 2.2 - 0.13)
+
+# replica collector to vdd on Metal3
+box("Metal1", -4.5, -1.46, -0.9, -1.02)
+box("Metal1", -4.5, -2.6, -2.5, -1.02)
+stack("Metal1", "Metal3", -3.5, -2.0)
+box("Metal3", -4.05, -2.5, -2.95, 0.8)
+box("Metal3", -83.9, -1.0, -2.95, 0.8)
+
+# gnd rail and its substrate tie along the bottom edge
+place("ptap1", {"w": "250u", "l": "1u"}, -168.0, BOTTOM + 1.5)
+box("Metal1", -168.0, BOTTOM + 1.3, 82.0, BOTTOM + 3.0)
+
+# shunt diode and its resistor beyond the right dummy
+SX, SY = 76.0, -12.0
+place("npn13G2", {"Nx": 1}, SX, SY)
+box("Metal1", SX - 1.9, SY - 1.26, SX - 0.9, SY + 1.25)
+box("Metal1", SX - 1.9, SY - 1.26, SX - 0.975, SY - 1.02)
+box("Metal1", SX - 1.9, SY + 1.01, SX - 0.925, SY + 1.25)
+stack("Metal1", "Metal2", SX - 1.4, SY + 2.4, columns=1, rows=2)
+box("Metal1", SX - 1.9, SY + 1.01, SX - 0.9, SY + 2.9)
+box("Metal2", SX - 1.5, SY + 1.9, 71.0, SY + 2.9)
+box("Metal2", 70.0, SY + 1.9, 71.0, LINE_IN[1])
+box("Metal2", 70.0, LINE_IN[0], 72.0, LINE_IN[1])
+box("Metal2", SX - 0.5, SY - 6.6, SX + 0.925, SY + 0.5)
+place("rppd", {"w": "5u", "l": "3.6u"}, SX - 2.5, SY - 10.0)
+box("Metal1", SX - 0.5, SY - 10.0 + 3.6 + 0.13, SX + 0.925, SY - 6.0)
+stack("Metal1", "Metal2", SX + 0.2, SY - 6.1, columns=2, rows=1)
+box("Metal1", SX - 2.48, BOTTOM + 3.0, SX + 2.48, SY - 10.0 - 0.13)
+
+# reference, error amplifier and line driver, left of the row
+X0 = -160.0
+N1, N2, P1, P2 = -28.0, -12.0, 6.0, 22.0
+mn2 = mos("nmosHV", "400u", "0.5u", 40, X0, N1)
+mc = mos("nmosHV", "2u", "0.5u", 1, -121.0, N1 + 8.0)
+mn1 = mos("nmosHV", "40u", "2u", 4, -117.0, N1)
+mn0 = mos("nmosHV", "80u", "2u", 8, -106.0, N1)
+mnb = mos("nmosHV", "160u", "2u", 16, X0, N2)
+mna = mos("nmosHV", "160u", "2u", 16, -120.0, N2)
+mpb = mos("pmosHV", "160u", "2u", 16, X0, P1)
+mpa = mos("pmosHV", "160u", "2u", 16, -120.0, P1)
+mp0 = mos("pmosHV", "20u", "2u", 2, X0, P2)
+mp1 = mos("pmosHV", "20u", "2u", 2, -154.0, P2)
+mp2 = mos("pmosHV", "40u", "2u", 4, -148.0, P2)
+mp3 = mos("pmosHV", "220u", "2u", 22, -137.0, P2)
+
+# shared bars
+box("Metal1", mc["right"] - 0.5, mn1["gate"] - 0.16, mn1["left"] + 0.5, mn1["gate"] + 0.16)
+box("Metal1", mn1["right"] - 0.5, mn1["gate"] - 0.16, mn0["left"] + 0.5, mn1["gate"] + 0.16)
+box("Metal1", mn2["left"], N1 - 0.9, mn0["right"], N1 - 0.5)
+box("Metal1", X0, N2 - 0.9, mna["right"], N2 - 0.5)
+box("Metal1", mnb["right"] - 0.5, mnb["gate"] - 0.16, mna["left"] + 0.5, mnb["gate"] + 0.16)
+box("Metal1", X0, P1 - 0.9, mpa["right"], P1 - 0.5)
+box("Metal1", X0, P2 - 0.9, -82.0, P2 - 0.5)
+for a, b in ((mp0, mp1), (mp1, mp2), (mp2, mp3)):
+    box("Metal1", a["right"] - 0.5, a["gate"] - 0.16, b["left"] + 0.5, a["gate"] + 0.16)
+
+# substrate ties, thick oxide and the PMOS well
+for row, last, side, end in ((N1, mn0, 0.27, 0.52), (N2, mna, 0.27, 0.52), (P1, mpa, 0.62, 0.62), (P2, mp3, 0.62, 0.62)):
+    box("ThickGateOx", X0 - side, row - end, last["right"] + side, row + 10.0 + end)
+box("NWell", X0 - 1.0, P1 - 1.4, -80.5, P2 + 11.4)
+place("ntap1", {"w": "78u", "l": "1u"}, X0 + 1.0, P2 - 3.5)
+for x in (-150.0, -120.0, -90.0):
+    box("Metal1", x, P2 - 3.4, x + 1.0, P2 - 0.5)
+place("ptap1", {"w": "80u", "l": "1u"}, -167.0, N2 - 3.6)
+place("ptap1", {"w": "80u", "l": "1u"}, -167.0, 1.0)
+for x in (-150.0, -120.0, -90.0):
+    box("Metal1", x, N2 - 2.7, x + 1.0, N2 - 0.5)
+for x in (-150.0, -125.0, -95.0):
+    box("Metal1", x, BOTTOM + 3.0, x + 1.0, N1 - 0.5)
+box("Metal1", -167.0, BOTTOM + 1.3, -165.0, 2.0)
+
+# diodes
+stack("Metal1", "Metal2", -100.0, mn0["gate"], columns=3, rows=1)
+box("Metal2", -100.5, mn0["drain"], -99.5, mn0["gate"])
+stack("Metal1", "Metal2", -90.0, mna["gate"], columns=3, rows=1)
+box("Metal2", -90.5, mna["drain"], -89.5, mna["gate"])
+stack("Metal1", "Metal2", -157.0, mp0["gate"], columns=3, rows=1)
+box("Metal2", -157.5, mp0["drain"], -156.5, mp0["gate"])
+
+# pbias
+stack("Metal2", "Metal3", -112.0, mn1["drain"])
+stack("Metal1", "Metal3", -112.0, mp3["gate"], rows=1)
+box("Metal3", -112.5, mn1["drain"], -111.5, mp3["gate"])
+
+# vref, to the resistor at the far left
+stack("Metal2", "Metal4", -151.5, mp1["drain"])
+box("Metal4", -152.0, P2 - 3.0, -151.0, mp1["drain"])
+box("Metal4", -175.0, P2 - 3.5, -151.0, P2 - 2.5)
+stack("Metal1", "Metal4", -155.0, mpb["gate"], rows=1)
+box("Metal4", -155.5, mpb["gate"], -154.5, P2 - 3.0)
+place("rppd", {"w": "10u", "l": "7.215u"}, -180.0, N2)
+stack("Metal1", "Metal4", -175.0, N2 + 7.215 + 0.6)
+box("Metal4", -175.5, N2 + 7.8, -174.5, P2 - 2.5)
+box("Metal1", -179.98, N2 - 0.13, -165.0, N2 - 1.0)
+
+# tail
+stack("Metal2", "Metal3", -143.0, mp2["drain"])
+stack("Metal1", "Metal3", -143.0, mpa["source"], rows=1)
+box("Metal3", -143.5, mpa["source"], -142.5, mp2["drain"])
+
+# sense, through the 10 kohm resistor from the replica emitter
+place("rppd", {"w": "0.5u", "l": "19.4u"}, -76.25, -6.0)
+box("Metal1", mpa["right"] - 0.5, mpa["gate"] - 0.16, -75.77, mpa["gate"] + 0.16)
+box("Metal1", -76.23, 13.53, -75.77, mpa["gate"] + 0.16)
+stack("Metal1", "Metal2", -76.0, -6.9, columns=1, rows=2)
+box("Metal1", -76.23, -7.4, -75.77, -6.13)
+box("Metal2", -76.5, REP_E - 0.8, -75.5, -6.9)
+box("Metal2", -76.5, REP_E - 0.8, -3.0, REP_E + 0.2)
+stack("Metal1", "Metal2", -3.0, REP_E - 0.3, columns=2, rows=2)
+box("Metal1", -3.6, REP_E - 0.9, -2.4, REP_E - 0.07)
+
+# fold
+stack("Metal2", "Metal3", -100.0, mpa["drain"])
+stack("Metal1", "Metal3", -100.0, mna["gate"], rows=1)
+box("Metal3", -100.5, mna["gate"], -99.5, mpa["drain"])
+
+# drive, with the Miller capacitor over the NMOS rows
+stack("Metal2", "Metal3", -140.0, mpb["drain"])
+stack("Metal2", "Metal3", -140.0, mnb["drain"])
+stack("Metal1", "Metal4", -140.0, mn2["gate"], rows=1)
+box("Metal3", -140.5, mn2["gate"], -139.5, mpb["drain"])
+stack("Metal2", "Metal4", -119.97, mc["drain"], columns=1, rows=3)
+box("Metal4", -140.0, mn2["gate"] - 0.5, -119.47, mn2["gate"] + 0.5)
+box("Metal4", -120.47, mc["drain"], -119.47, mn2["gate"] + 0.5)
+place("cmim", {"w": "25.8u", "l": "25.8u"}, -150.0, -27.0)
+box("TopMetal1", -156.5, -12.0, -149.0, -8.0)
+stack("Metal3", "TopMetal1", -155.0, -10.0)
+stack("Metal3", "Metal4", -140.0, -10.0)
+box("Metal4", -155.5, -10.5, -140.0, -9.5)
+
+# line_out
+stack("Metal2", "Metal3", -128.0, mp3["drain"])
+stack("Metal2", "Metal3", -128.0, mn2["drain"])
+box("Metal3", -128.5, mn2["drain"] - 2.0, -127.5, mp3["drain"])
+stack("Metal3", "Metal5", -128.0, -15.0)
+box("Metal1", mc["left"], N1 + 8.0 - 0.9, -118.5, N1 + 8.0 - 0.5)
+stack("Metal1", "Metal4", -119.0, N1 + 8.0 - 1.2)
+box("Metal4", -128.5, N1 + 6.3, -119.0, N1 + 7.3)
+stack("Metal3", "Metal4", -128.0, N1 + 6.8)
+
+# vdd from the replica collector to the PMOS sources
+stack("Metal1", "Metal3", -83.0, P2 - 0.7, rows=1)
+box("Metal3", -83.9, -1.0, -82.1, P2 - 0.7)
+
+# ports
+label("e_p", "TopMetal2", -FEED, BOTTOM + 1.0)
+label("e_n", "TopMetal2", FEED, BOTTOM + 1.0)
+label("c_p", "TopMetal2", -FEED, TOP - 1.0)
+label("c_n", "TopMetal2", FEED, TOP - 1.0)
+label("rfgnd", "Metal5", 0.0, TOP - 4.0)
+label("gnd", "Metal1", 0.0, BOTTOM + 2.0)
+label("vdd", "Metal3", -40.0, 0.0)
+label("i_cb", "Metal1", -100.0, mn0["gate"])
+label("line_out", "Metal3", -128.0, 0.0)
+label("line_in", "Metal2", -40.0, 18.0)
+
+# inner nets that the benches probe
+names = ["", "ep1", "en1", "en2", "ep2", "rep_d", "ep3", "en3", "en4", "ep4", ""]
+for cx, name in zip(centres, names):
+    if name:
+        label(name, "Metal2", cx, -3.5)
+for k, mid in enumerate(mids):
+    label("base%d" % (k + 1), "Metal1", mid, 8.0)
+label("rep_b", "Metal1", 0.0, 3.0)
+label("rep_e", "Metal2", -40.0, REP_E - 0.3)
+label("shunt_e", "Metal2", SX + 0.2, SY - 4.0)
+label("sense", "Metal1", -79.0, mpa["gate"])
+label("pbias", "Metal3", -112.0, 0.0)
+label("vref", "Metal4", -165.0, P2 - 3.0)
+label("tail", "Metal3", -143.0, 10.0)
+label("fold", "Metal3", -100.0, 5.0)
+label("drive", "Metal3", -140.0, 0.0)
+
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+layout.write(OUTPUT)
