@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 BENCHES := sp_hi sp_lo spread tran_hi match loop powerup supply cmkick balun hog
 
-.PHONY: all venv test pytest signoff tt review layout clean
+.PHONY: all venv test pytest signoff tt review layout plot clean
 
 all: test
 
@@ -21,6 +21,10 @@ signoff: venv
 
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bazra_cbcore.py
+
+# doc/cbcore_layout.png is committed with its generator
+plot: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot_layout.py
 
 # every bench at the typical corner, nominal devices
 tt: venv
