@@ -58,7 +58,7 @@ def topvia2(x1, y1, x2, y2):
 
 
 def mos(kind, w, l, ng, x, y):
-    """HV MOS with its gate strapped on top, odd strips on Metal1 below, even ones on Metal2."""
+    # gate strapped on top, even strips on a Metal1 bar below, odd ones on a Metal2 bar
     place(kind, {"w": w, "l": l, "ng": ng}, x, y)
     finger = um(w) / ng
     pitch = um(l) + 0.38
@@ -95,12 +95,12 @@ centres = [-s for s in reversed(slots)] + [0.0] + slots
 sides = ["gnd", "p", "n", "n", "p", "rep", "p", "n", "n", "p", "gnd"]
 slice_of = [None, 1, 1, 2, 2, None, 3, 3, 4, 4, None]
 BALLAST_Y = -4.75 - BALLAST_L
-E_INNER = (-16.0, -11.0)
-E_OUTER = (-25.0, -20.0)
-C_INNER = (-3.25, 0.75)
-C_OUTER = (3.0, 7.0)
+E_INNER = (-17.0, -11.0)
+E_OUTER = (-27.0, -21.0)
+C_INNER = (-3.4, 0.9)
+C_OUTER = (3.0, 8.0)
 BOTTOM = -37.0
-CAP_Y = 13.0
+CAP_Y = 14.5
 CAP = 31.5
 CAP_GAP = 1.7
 STRAP = 8.0
@@ -169,20 +169,22 @@ box("Metal5", cap_x[0] - 0.6, CAP_Y + CAP, cap_x[3] + CAP + 0.6, TOP)
 box("TopMetal2", centres[1] - 3.7, C_INNER[0], centres[-2] + 3.7, C_INNER[1])
 box("TopMetal2", centres[1] - 3.7, C_OUTER[0], centres[-2] + 3.7, C_OUTER[1])
 FEED = 4.0
-box("TopMetal2", -FEED - 1.5, C_OUTER[0], -FEED + 1.5, TOP)
+FEED_W = 5.0
+box("TopMetal2", -FEED - FEED_W / 2, C_OUTER[0], -FEED + FEED_W / 2, TOP)
+# the jumper stays narrow, clear of the collector bar beside it
 box("TopMetal1", FEED - 1.5, C_INNER[0], FEED + 1.5, C_OUTER[1] + 4.2)
 topvia2(FEED - 1.5, C_INNER[0], FEED + 1.5, C_INNER[1])
-box("TopMetal2", FEED - 1.5, C_OUTER[1] + 2.2, FEED + 1.5, TOP)
+box("TopMetal2", FEED - FEED_W / 2, C_OUTER[1] + 2.2, FEED + FEED_W / 2, TOP)
 topvia2(FEED - 1.5, C_OUTER[1] + 2.2, FEED + 1.5, C_OUTER[1] + 4.2)
 
 # emitter buses, fed from the centre at the bottom edge
 box("TopMetal2", centres[1] - 3.7, E_INNER[0], centres[-2] + 3.7, E_INNER[1])
 box("TopMetal2", centres[1] - 3.7, E_OUTER[0], centres[-2] + 3.7, E_OUTER[1])
-box("TopMetal2", -FEED - 1.5, BOTTOM, -FEED + 1.5, E_OUTER[1])
-box("TopMetal1", FEED - 1.5, E_OUTER[0] - 4.2, FEED + 1.5, E_INNER[1])
-topvia2(FEED - 1.5, E_INNER[0], FEED + 1.5, E_INNER[1])
-box("TopMetal2", FEED - 1.5, BOTTOM, FEED + 1.5, E_OUTER[0] - 2.2)
-topvia2(FEED - 1.5, E_OUTER[0] - 4.2, FEED + 1.5, E_OUTER[0] - 2.2)
+box("TopMetal2", -FEED - FEED_W / 2, BOTTOM, -FEED + FEED_W / 2, E_OUTER[1])
+box("TopMetal1", FEED - FEED_W / 2, E_OUTER[0] - 4.2, FEED + FEED_W / 2, E_INNER[1])
+topvia2(FEED - FEED_W / 2, E_INNER[0], FEED + FEED_W / 2, E_INNER[1])
+box("TopMetal2", FEED - FEED_W / 2, BOTTOM, FEED + FEED_W / 2, E_OUTER[0] - 2.2)
+topvia2(FEED - FEED_W / 2, E_OUTER[0] - 4.2, FEED + FEED_W / 2, E_OUTER[0] - 2.2)
 
 # replica: one stripe, eight base resistors above, four ballasts below
 place("npn13G2", {"Nx": 1}, 0, 0, flip=True)
