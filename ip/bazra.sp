@@ -6,7 +6,7 @@
 .include bazra_obal.sp
 
 * the cb bias loop is open between line_out and line_in, for loop-gain injection
-.subckt bazra_open rfin rfout vdd gnd iptat range line_out line_in lrfgnd=5p wsup1=50u wsup2=120u
+.subckt bazra_open rfin rfout vdd gnd iptat range line_out line_in lrfgnd=12p wsup1=50u wsup2=120u
 
 * bias
 xbias vdd gnd iptat range i_ce i_cas i_cb bazra_bias
@@ -25,23 +25,27 @@ xw_d p_i gnd cparasitic c=8f
 * interstage balun
 xibal p_i vdd s_p s_n gnd bazra_ibal
 
-* secondary to cb emitters, 40 um a side
-lw_sp s_p e_p 24p
+* secondary to cb emitters, 40 um a side and the drawn emitter buses
+* a bus fed at its centre counts its feed and, weighted by current, about 12 um (e_p)
+* or 15 um (e_n) of track at 0.6 ph/um; the e_n feed jumps the e_p bus, 28 um against 10 um
+lw_sp s_p e_p 37p
 xw_sp e_p gnd cparasitic c=4f
-lw_sn s_n e_n 24p
+lw_sn s_n e_n 50p
 xw_sn e_n gnd cparasitic c=4f
 
 * common-base core
 xcb e_p e_n c_p c_n vdd gnd rfgnd i_cb line_out line_in bazra_cbcore
 
-* base decoupling returns, 20 ph a slice for four slices in parallel
+* base decoupling returns, 20 ph a slice for four slices in parallel, and the drawn
+* rfgnd strap, fed at its centre, 12 um weighted by current at 0.6 ph/um
 * one inductor, because parallel inductors make a loop that has no dc solution
 lrf rfgnd gnd {lrfgnd}
 
-* collectors to output balun, 40 um a side
-lw_cp c_p p_o 24p
+* collectors to output balun, 40 um a side and the drawn collector buses
+* feeds of 47 um (c_p) and 60 um (c_n) cross the base capacitor row
+lw_cp c_p p_o 59p
 xw_cp p_o gnd cparasitic c=4f
-lw_cn c_n n_o 24p
+lw_cn c_n n_o 69p
 xw_cn n_o gnd cparasitic c=4f
 
 * output balun

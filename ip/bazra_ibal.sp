@@ -1,5 +1,5 @@
 * interstage balun: primary from the driver collector to vdd, centre-tapped secondary on the cb emitters
-.subckt bazra_ibal p vdd s_p s_n gnd lp=400p lsh=30p wcp=6.0u wcs=18.2u kw=0.8 kh=0.5
+.subckt bazra_ibal p vdd s_p s_n gnd lp=400p lsh=30p wcp=6.0u wcs=16u kw=0.8 kh=0.5
 .param w0='2*3.14159265*24e9'
 
 * whole secondary and the coupling of the primary to each half

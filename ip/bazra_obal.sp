@@ -1,5 +1,5 @@
 * output balun: centre-tapped primary on the collectors, secondary into the 50 ohm port
-.subckt bazra_obal c_p c_n vdd out gnd lph=100p ls=150p lf=50p wcp=6.3u wcs=10.6u wtr=14.2u kw=0.8 kh=0.5
+.subckt bazra_obal c_p c_n vdd out gnd lph=100p ls=150p lf=50p wcp=5.5u wcs=10.6u wtr=14.2u kw=0.8 kh=0.5
 .param w0='2*3.14159265*24e9'
 
 * whole primary and the coupling of each half to the secondary
