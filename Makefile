@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 BENCHES := sp_hi sp_lo spread tran_hi match loop powerup supply cmkick balun hog
 
-.PHONY: all venv test pytest signoff tt review clean
+.PHONY: all venv test pytest signoff tt review crossings clean
 
 all: test
 
@@ -27,6 +27,14 @@ tt: venv
 review: venv
 	signoff sim review/review.toml decoupling --corner ff_cold --samples 0
 	signoff sim review/review.toml base_return --corner ff_cold --samples 0
+
+# crossings of process, temperature and supply outside the sign-off corners, recorded in
+# doc/design_notes.rst
+CROSSINGS := ff_hot_1v8,ss_cold_2v2,rcwcs_ff_cold,rcwcs_ff_hot,rcbcs_ss_cold,rcbcs_ss_hot
+CROSSING_BENCHES := balun supply loop sp_hi sp_lo tran_hi
+
+crossings: venv
+	signoff sim review/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 --out build/signoff/crossings
 
 test: pytest signoff
 	@echo "open items (signoff/pending):"
