@@ -8,6 +8,14 @@ from .errors import MeasError
 LOAD_OHM = 50.0
 POINTS_PER_CYCLE = 64
 
+# column prefix and figure of each peak voltage
+PEAKS = (
+    ("vce_", "vce_ce_max"),
+    ("vcb_", "vcb_cb_max"),
+    ("vcb_cas_", "vcb_cas_max"),
+    ("vcb_pair_", "vcb_pair_max"),
+)
+
 
 def read_wrdata(path):
     """Read an ngspice wrdata file written with wr_vecnames and wr_singlescale.
@@ -109,15 +117,19 @@ def mean_over(time, values, start, stop):
     return float(np.sum((samples[1:] + samples[:-1]) * np.diff(points)) / 2 / (stop - start))
 
 
-def tran_figures(path, f0, idle, window):
+def tran_figures(path, f0, idle, window, peaks_from=None):
     """Figures of one tran_hi wrdata file as a dict, in print order.
 
     idle is (T0, T1) in s. window is rounded down to whole cycles of f0, and the
     last and previous windows end at the last time point. vout is the voltage across
     the 50 ohm load and psup the supply power in W, positive when delivered. Both
-    windows must start at or after T1. vce_ce_max and vcb_cb_max are given only when
-    vce_* or vcb_* columns exist, and v2f_cm_mv, the peak of the 2 f0 tone of a
-    vcm column over the last window in mV, only when that column exists.
+    windows must start at or after T1. v2f_cm_mv, the peak of the 2 f0 tone of a
+    vcm column over the last window in mV, is given only when that column exists.
+
+    Each peak figure of PEAKS is the highest value of the columns named with its
+    prefix, given only when such columns exist, so vcb_cb_max covers the vcb_cas_*
+    and vcb_pair_* columns too. The peaks are taken from peaks_from in s to the end
+    of the record, or over the whole record when it is None.
     """
     columns = read_wrdata(path)
     for name in ("vout", "psup"):
@@ -165,8 +177,15 @@ def tran_figures(path, f0, idle, window):
         except MeasError as error:
             raise MeasError(f"{path}: {error}") from None
         figures["v2f_cm_mv"] = float(1e3 * abs(second))
-    for prefix, name in (("vce_", "vce_ce_max"), ("vcb_", "vcb_cb_max")):
-        peaks = [np.max(values) for key, values in columns.items() if key.startswith(prefix)]
+    if peaks_from is None:
+        after = np.ones_like(time, bool)
+    elif time[0] <= peaks_from < time[-1]:
+        after = time >= peaks_from
+    else:
+        raise MeasError(f"{path}: peaks from {peaks_from:g} s is not inside the record "
+                        f"{time[0]:g} to {time[-1]:g} s")
+    for prefix, name in PEAKS:
+        peaks = [np.max(values[after]) for key, values in columns.items() if key.startswith(prefix)]
         if peaks:
             figures[name] = float(max(peaks))
     return figures

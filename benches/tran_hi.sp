@@ -28,16 +28,16 @@ tran 1p 10n 0 2p
 let vout = v(rfout)
 let psup = (v(sup) - v(board))*(-i(vsup))
 let vce_q1 = v(xdut.xcore.xdrv.c1) - v(xdut.xcore.xdrv.e1)
-let vcb_q2 = v(xdut.xcore.out_d) - v(xdut.xcore.xdrv.cb)
-let vcb_p1 = v(xdut.xcore.c_p) - v(xdut.xcore.xcb.base1)
-let vcb_p2 = v(xdut.xcore.c_p) - v(xdut.xcore.xcb.base2)
-let vcb_p3 = v(xdut.xcore.c_p) - v(xdut.xcore.xcb.base3)
-let vcb_p4 = v(xdut.xcore.c_p) - v(xdut.xcore.xcb.base4)
-let vcb_n1 = v(xdut.xcore.c_n) - v(xdut.xcore.xcb.base1)
-let vcb_n2 = v(xdut.xcore.c_n) - v(xdut.xcore.xcb.base2)
-let vcb_n3 = v(xdut.xcore.c_n) - v(xdut.xcore.xcb.base3)
-let vcb_n4 = v(xdut.xcore.c_n) - v(xdut.xcore.xcb.base4)
+let vcb_cas_q2 = v(xdut.xcore.out_d) - v(xdut.xcore.xdrv.cb)
+let vcb_pair_p1 = v(xdut.xcore.c_p) - v(xdut.xcore.xcb.base1)
+let vcb_pair_p2 = v(xdut.xcore.c_p) - v(xdut.xcore.xcb.base2)
+let vcb_pair_p3 = v(xdut.xcore.c_p) - v(xdut.xcore.xcb.base3)
+let vcb_pair_p4 = v(xdut.xcore.c_p) - v(xdut.xcore.xcb.base4)
+let vcb_pair_n1 = v(xdut.xcore.c_n) - v(xdut.xcore.xcb.base1)
+let vcb_pair_n2 = v(xdut.xcore.c_n) - v(xdut.xcore.xcb.base2)
+let vcb_pair_n3 = v(xdut.xcore.c_n) - v(xdut.xcore.xcb.base3)
+let vcb_pair_n4 = v(xdut.xcore.c_n) - v(xdut.xcore.xcb.base4)
 let vcm = (v(xdut.xcore.c_p) + v(xdut.xcore.c_n))/2
-wrdata tran.dat vout psup vce_q1 vcb_q2 vcb_p1 vcb_p2 vcb_p3 vcb_p4 vcb_n1 vcb_n2 vcb_n3 vcb_n4 vcm
+wrdata tran.dat vout psup vce_q1 vcb_cas_q2 vcb_pair_p1 vcb_pair_p2 vcb_pair_p3 vcb_pair_p4 vcb_pair_n1 vcb_pair_n2 vcb_pair_n3 vcb_pair_n4 vcm
 .endc
 .end

@@ -115,6 +115,71 @@ def test_peak_voltages(tmp_path, order):
     assert figures["vcb_cb_max"] == pytest.approx(3.4)
 
 
+@pytest.mark.parametrize("cascode, pair", [((2.8, 2.3), (2.35, 2.2)), ((2.3, 2.2), (2.8, 2.35))],
+                         ids=["cascode_higher", "pair_higher"])
+def test_cascode_and_pair_peaks(tmp_path, cascode, pair):
+    # two cascode and four pair columns, each pair of values in either order, and a
+    # common-base column of neither group that only vcb_cb_max reads
+    tone_record(tmp_path / "groups.dat", 1e-9 + 25 * PERIOD,
+                vcb_cas_a=spike(cascode[0], 5), vcb_cas_b=spike(cascode[1], -1),
+                vcb_pair_p1=spike(pair[1], 7), vcb_pair_p2=spike(pair[0], -1),
+                vcb_pair_n1=spike(pair[1] - 0.1, 9), vcb_pair_n2=spike(0.9, 9),
+                vcb_other=spike(2.0, 11))
+    figures = tran_figures(tmp_path / "groups.dat", F0, IDLE, WINDOW)
+    assert figures["vcb_cas_max"] == pytest.approx(max(cascode))
+    assert figures["vcb_pair_max"] == pytest.approx(max(pair))
+    assert figures["vcb_cb_max"] == pytest.approx(2.8)
+    assert "vce_ce_max" not in figures
+
+
+def test_other_common_base_peak_is_worst(tmp_path):
+    tone_record(tmp_path / "other.dat", 1e-9 + 25 * PERIOD,
+                vcb_cas_q2=spike(2.1, 5), vcb_pair_p1=spike(2.2, 6), vcb_q9=spike(3.1, 7))
+    figures = tran_figures(tmp_path / "other.dat", F0, IDLE, WINDOW)
+    assert figures["vcb_cas_max"] == pytest.approx(2.1)
+    assert figures["vcb_pair_max"] == pytest.approx(2.2)
+    assert figures["vcb_cb_max"] == pytest.approx(3.1)
+
+
+@pytest.mark.parametrize("early, late", [(3.3, 2.9), (2.9, 3.3)], ids=["early_higher", "late_higher"])
+def test_peaks_after_ramp(tmp_path, early, late):
+    # a peak at 0.2 ns lies before peaks_from and counts only over the whole record
+    time = tone_record(tmp_path / "ramp.dat", 1e-9 + 25 * PERIOD,
+                       vcb_cas_q2=lambda time: np.where(np.abs(time - 0.2e-9) < 5e-12, early,
+                                                        np.where(np.abs(time - 1.5e-9) < 5e-12,
+                                                                 late, 0.5)),
+                       vce_q1=lambda time: np.where(time < 1.2e-9, 1.6, 0.7))
+    assert np.any(np.abs(time - 0.2e-9) < 5e-12) and np.any(np.abs(time - 1.5e-9) < 5e-12)
+    whole = tran_figures(tmp_path / "ramp.dat", F0, IDLE, WINDOW)
+    after = tran_figures(tmp_path / "ramp.dat", F0, IDLE, WINDOW, peaks_from=1.2e-9)
+    assert whole["vcb_cas_max"] == pytest.approx(max(early, late))
+    assert after["vcb_cas_max"] == pytest.approx(late)
+    assert whole["vce_ce_max"] == pytest.approx(1.6)
+    assert after["vce_ce_max"] == pytest.approx(0.7)
+    assert after["pout_dbm"] == whole["pout_dbm"]
+
+
+@pytest.mark.parametrize("start", [-1e-9, 5e-9])
+def test_peaks_from_outside_record_fails(tmp_path, start):
+    tone_record(tmp_path / "short.dat", 1e-9 + 25 * PERIOD, vcb_cas_q2=spike(2.0, 5))
+    with pytest.raises(MeasError, match="short.dat: peaks from"):
+        tran_figures(tmp_path / "short.dat", F0, IDLE, WINDOW, peaks_from=start)
+
+
+def test_cli_peak_groups(tmp_path):
+    tone_record(tmp_path / "tone.dat", 1e-9 + 25 * PERIOD, vce_q1=spike(1.2, 5),
+                vcb_cas_q2=spike(3.0, 7), vcb_pair_p1=spike(2.4, -1))
+    result = run_cli("tran", tmp_path / "tone.dat", "--f0", "24e9", "--idle", "0.1e-9:0.9e-9",
+                     "--window", str(WINDOW), "--peaks-from", "1e-9")
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert list(printed)[-4:] == ["vce_ce_max", "vcb_cb_max", "vcb_cas_max", "vcb_pair_max"]
+    assert float(printed["vce_ce_max"]) == pytest.approx(0.5)
+    assert float(printed["vcb_cas_max"]) == pytest.approx(0.5)
+    assert float(printed["vcb_pair_max"]) == pytest.approx(2.4)
+    assert float(printed["vcb_cb_max"]) == pytest.approx(2.4)
+
+
 def test_cli_format(tmp_path):
     tone_record(tmp_path / "tone.dat", 1e-9 + 25 * PERIOD,
                 vce_q1=spike(1.2, 5), vcb_q2=spike(3.0, 7))
