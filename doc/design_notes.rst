@@ -173,3 +173,274 @@ Low-range pass of the common-mode kick
 The second pass of ``cmkick`` failed to find its operating point after the high-range
 transient, and an ``alter`` placed before ``reset`` was silently undone. The bench now
 resets first and then switches the range pin.
+
+Crossing runs
+-------------
+
+The sign-off corners move process, supply and temperature together. The crossings
+that the specification's ranges allow were run outside CI on the schematic, with the
+corners of ``review/crossings.toml``, which includes ``signoff/bazra.toml`` and adds
+six corners. The command was ``make crossings``, which runs
+``signoff sim review/crossings.toml balun supply loop sp_hi sp_lo tran_hi --corner
+ff_hot_1v8,ss_cold_2v2,rcwcs_ff_cold,rcwcs_ff_hot,rcbcs_ss_cold,rcbcs_ss_hot
+--samples 0 -j 2``, on 2026-12-22 on the circuits of commit a4f4946.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - MOS
+     - res and cap
+     - HBT
+     - temperature
+     - supply
+   * - ff_hot_1v8
+     - ff
+     - bcs
+     - bcs
+     - 125 C
+     - 1.8 V
+   * - ss_cold_2v2
+     - ss
+     - wcs
+     - wcs
+     - -40 C
+     - 2.2 V
+   * - rcwcs_ff_cold
+     - ff
+     - wcs
+     - bcs
+     - -40 C
+     - 2.0 V
+   * - rcwcs_ff_hot
+     - ff
+     - wcs
+     - bcs
+     - 125 C
+     - 2.0 V
+   * - rcbcs_ss_cold
+     - ss
+     - bcs
+     - wcs
+     - -40 C
+     - 2.0 V
+   * - rcbcs_ss_hot
+     - ss
+     - bcs
+     - wcs
+     - 125 C
+     - 2.0 V
+
+The crossings of passives against transistors run at 2.0 V, because the rows that
+depend most on the supply carry their own. ``loop`` runs at 1.8 and 2.2 V, and the
+peak voltages of ``tran_hi`` at 2.2 V, at every crossing. The balun bench feeds its
+windings from an ideal supply, so it sees only the passives and the temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - ff_hot_1v8
+     - ss_cold_2v2
+     - rcwcs_ff_cold
+     - rcwcs_ff_hot
+     - rcbcs_ss_cold
+     - rcbcs_ss_hot
+   * - S21, high range (dB)
+     - at least 12
+     - 16.89
+     - 14.75
+     - 16.88
+     - 16.27
+     - 15.89
+     - 14.73
+   * - S21, low range (dB)
+     - at least 8
+     - 15.24
+     - 12.60
+     - 14.39
+     - 14.04
+     - 14.10
+     - 13.89
+   * - lowest K, high and low range
+     - above 1
+     - 539 and 1212
+     - 1160 and 1880
+     - 2343 and 3264
+     - 1120 and 2166
+     - 659 and 1151
+     - 279 and 557
+   * - lowest B1, high and low range
+     - above 0
+     - 0.195 and 0.195
+     - 0.194 and 0.194
+     - 0.193 and 0.193
+     - 0.195 and 0.194
+     - 0.195 and 0.194
+     - 0.199 and 0.197
+   * - S11, 23 to 25 GHz (dB, stretch)
+     - at most -10
+     - -22.3
+     - -23.7
+     - -19.5
+     - -27.2
+     - -22.7
+     - -17.0
+   * - output power, -2 dBm in (dBm)
+     - at least 8
+     - 13.69
+     - 9.33
+     - 11.78
+     - 13.84
+     - 10.64
+     - 11.84
+   * - Q1 peak VCE at 2.2 V (V)
+     - at most 1.5
+     - 0.86
+     - 0.68
+     - 1.07
+     - 0.98
+     - 0.64
+     - 0.70
+   * - CB devices' peak VCB at 2.2 V (V)
+     - at most 3.5
+     - 2.46
+     - 1.96
+     - 2.84
+     - 2.53
+     - 2.14
+     - 2.27
+   * - DC power idle and driven (mW)
+     - 120 at tt only
+     - 99.7 and 144.7
+     - 76.2 and 83.6
+     - 68.3 and 92.0
+     - 120.2 and 208.1
+     - 63.9 and 78.9
+     - 110.3 and 134.3
+   * - driven DC power at 2.2 V (mW)
+     - none
+     - 317.1
+     - 83.6
+     - 98.8
+     - 284.0
+     - 86.0
+     - 177.1
+   * - lowest loop margin at 1.8 and 2.2 V (deg)
+     - at least 45
+     - 62.2 and 63.0
+     - 66.2 and 68.1
+     - 63.9 and 64.8
+     - 65.4 and 66.0
+     - 63.0 and 65.1
+     - 69.8 and 71.4
+   * - bond-wire resonance Q
+     - at most 2
+     - 1.18
+     - 1.34
+     - 1.37
+     - 1.19
+     - 1.75
+     - 1.15
+   * - interstage and output balun loss (dB)
+     - 1.5 and 1.2
+     - 1.22 and 1.11
+     - 1.23 and 1.10
+     - 1.23 and 1.10
+     - 1.23 and 1.10
+     - 1.22 and 1.11
+     - 1.22 and 1.11
+   * - collector common mode at 48 GHz (ohm)
+     - at most 20
+     - 8.5
+     - 8.1
+     - 8.1
+     - 7.3
+     - 11.1
+     - 8.5
+
+Every row that these benches feed was met at every crossing, and no block stopped
+working. The DC power row is held at tt alone, so its figures above 120 mW at the hot
+crossings miss no row. They come from the behaviour described below.
+
+CB pair current under drive at the hot crossings
+------------------------------------------------
+
+At 125 C with fast HBTs the driven supply power grows for the whole 10 ns of
+``tran_hi``. At rcwcs_ff_hot (2.0 V) the pair's current rose from 40.7 mA idle to
+85.2 mA by 10 ns and was still rising, the CB base line rose from 0.817 V to 0.902 V,
+and the one-stripe replica's current rose from 1.24 mA to 2.36 mA. Under drive the
+pair's base current turns outward (about -8 uA a device idle and -79 uA at 10 ns),
+and the CB loop cannot hold the line against it within nanoseconds (the bias loops
+cross over between 1 and 20 MHz in ``loop``). The line rises, the pair's current
+follows, and its outward base current grows with it. A copy of the same deck with the
+line held by a source at its idle voltage gave 52.7 mA under drive, settled by 4 ns,
+so the rise beyond that comes from the line and not from the pair's rectification. A
+30 ns run of ``tran_hi`` at ff_hot_1v8 and 2.2 V read a driven supply power of 142 mW
+at 2 ns, 322 mW at 14 ns and 257 mW at 30 ns, still falling by about 6 mW/ns as the
+loop pulled the line back, with the output power between 13.5 and 13.9 dBm and the
+cascode's peak VCB rising slowly to 2.47 V. These
+records came from private decks built on the crossing runs' netlists, which were not
+kept.
+
+The cause is inside ``bazra_cbcore``, whose base line has a high source impedance on
+the time scale of the drive's envelope. The mend belongs there, for example a line
+driver that holds the line within a few millivolts against about 1 mA of outward
+base current from nanoseconds on, or a replica that sees the pair's current under
+drive. None of the other blocks sets the line, so nothing was changed. The 10 ns ``tran_hi``
+and the 12 ns ``hog`` can therefore read the pair's current before the CB loop has
+settled at 125 C. The 30 ns ``overdrive`` record at ss_hot (+4 dBm, 2.2 V) shows the
+same, with the driven supply power rising from 139 mW at 2 ns to 182 mW at 18 ns and
+falling to 172 mW at 28 ns.
+
+Overdrive peaks
+---------------
+
+The ``overdrive`` bench drives +4 dBm available at 24 GHz in the high range at 2.2 V,
+and takes the peak voltages from 1.5 ns on, after the drive's 10-cycle ramp. It runs
+8 ns. A 30 ns run at tt reached every peak before 3 ns, but in 30 ns runs at ff_cold
+and ss_hot the cascode's, the pair's and Q1's peaks were still rising after 6 ns, and
+6 ns left the cascode 17 mV short of its 30 ns peak at ff_cold. From 8 ns every peak was
+within 4 mV of its 30 ns value at the three corners. The figures below are from
+``signoff sim signoff/bazra.toml overdrive --corner tt,ss_cold,ss_hot,ff_cold
+--samples 0 -j 2`` on 2026-12-22 on the circuits of commit a4f4946, from the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit (stretch)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - cascode Q2 peak VCB (V)
+     - at most 3.5
+     - 1.96
+     - 1.66
+     - 1.73
+     - 2.43
+   * - CB pair peak VCB, worst of eight (V)
+     - at most 3.5
+     - 2.48
+     - 2.04
+     - 2.33
+     - 2.61
+   * - Q1 peak VCE (V)
+     - at most 1.5
+     - 0.90
+     - 0.90
+     - 0.99
+     - 1.03
+   * - output power (dBm)
+     - none
+     - 13.12
+     - 10.17
+     - 13.45
+     - 13.87
+
+Every overdrive row was met. The cascode peaks lower at +4 dBm than at -2 dBm, where
+``tran_hi`` at ff_cold and 2.2 V read 2.97 V on the cascode and 2.38 V on the pair in
+the same session. The records were read, and the cause was not looked into further.

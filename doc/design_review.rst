@@ -56,8 +56,11 @@ Findings
      - Deep in compression at 2.2 V the CB collector-base peak reaches 3.0 to 3.25 V.
      - risk
      - The output stage is current-limited at 2.2 V into about 100 ohm.
-     - ``tran_hi`` at 2.2 V at every corner (``vcb_cb``). The +4 dBm run is not built.
-       Highest ``vcb_cb_max`` 2.97 V, at ff_cold and 2.2 V.
+     - ``tran_hi`` at 2.2 V at every corner (``vcb_cb``), and ``overdrive`` at +4 dBm
+       and 2.2 V at every corner (``od_vcb_cas``, ``od_vcb_pair``, ``od_vce_ce``, stretch).
+       Highest ``vcb_cb_max`` 2.97 V, at ff_cold and 2.2 V, on the cascode (the pair
+       2.38 V). At +4 dBm the cascode peaks at 2.43 V and the pair at 2.61 V, both at
+       ff_cold (single-bench runs of 2026-12-22, commit a4f4946).
    * - 6
      - The thermal time constant is about 5 ns, so a 3 ns transient reads the junctions
        25 to 32% settled.

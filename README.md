@@ -42,14 +42,24 @@ and ff_cold (2.2 V, -40 C).
 | B1, 1 to 60 GHz, lowest of both ranges | above 0 | 0.194 | 0.193 (ff_cold) |
 | Q1 peak VCE at 2.2 V, -2 dBm in | at most 1.5 V | 0.67 V | 1.01 V (ff_cold) |
 | CB devices' peak VCB at 2.2 V, -2 dBm in | at most 3.5 V | 2.28 V | 2.97 V (ff_cold) |
+| of which cascode Q2 (*) | | 1.58 V | 2.97 V (ff_cold) |
+| of which CB pair, worst of eight (*) | | 2.28 V | 2.38 V (ff_cold) |
 | DC power at 2.0 V, idle and driven | at most 120 mW | 86.3 and 99.8 mW | |
 | bias loops' phase margin at 1.8 and 2.2 V | at least 45 deg | 64.1 deg | 60.1 deg (ff_cold) |
+| cascode Q2 peak VCB, +4 dBm in, 2.2 V (stretch, *) | at most 3.5 V | 1.96 V | 2.43 V (ff_cold) |
+| CB pair peak VCB, +4 dBm in, 2.2 V (stretch, *) | at most 3.5 V | 2.48 V | 2.61 V (ff_cold) |
+| Q1 peak VCE, +4 dBm in, 2.2 V (stretch, *) | at most 1.5 V | 0.90 V | 1.03 V (ff_cold) |
 | S11, 23 to 25 GHz (stretch) | at most -10 dB | -24.2 dB | -20.2 dB (ff_cold) |
 | CB pair imbalance, 3 sigma of 20 samples (stretch) | within 10% | -12.0 to +10.2% | |
 | bond-wire resonance Q | at most 2 | 1.25 | 1.73 (ff_cold) |
 | slowest CB common-mode ring Q, both ranges | at most 20 | 6.2 | 6.7 (ff_cold) |
 | collector common-mode impedance at 48 GHz | at most 20 ohm | 7.1 ohm | 11.1 ohm (ff_cold) |
 | highest CB junction rise, -2 dBm, 125 C, 2.2 V, 20 samples | at most 60 K | 62.3 K, missed | |
+
+Rows marked (*) come from single-bench runs of 2026-12-22 on the circuits of commit
+a4f4946, which match those of 54db324: `tran_hi` at 2.2 V at the four corners, and
+`overdrive` at the four corners. The crossings of process, supply and temperature
+outside the four corners (`make crossings`) are recorded in the design notes.
 
 The 30 ns `tran_hi` run at tt held the output power within 0.1 dB of its final
 11.85 dBm from 4 ns on, so the bench runs 10 ns. The model, its peak PAE and the
@@ -98,6 +108,7 @@ SIGNOFF OPEN means that every failing item stands on `signoff/pending`.
 | `make tt` | runs every bench at the typical corner and prints its figures |
 | `make test` | the measurement tests, the whole sign-off run, and the pending list (what CI runs) |
 | `make review` | the recorded design-review runs (`review/`), outside CI |
+| `make crossings` | the six crossings of `review/crossings.toml`, outside CI |
 
 `make test` builds a virtual environment under `build/` with numpy, scipy,
 scikit-rf, matplotlib and pytest. Runs land under `build/signoff/`.
