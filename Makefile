@@ -1,8 +1,8 @@
 PYTHON ?= python3
 VENV := build/venv
-BENCHES := sp_hi sp_lo spread tran_hi match loop powerup supply cmkick balun hog
+BENCHES := sp_hi sp_lo spread tran_hi overdrive match loop powerup supply cmkick balun hog
 
-.PHONY: all venv test pytest signoff tt review layout plot clean
+.PHONY: all venv test pytest signoff tt review crossings layout plot clean
 
 all: test
 
@@ -16,8 +16,11 @@ $(VENV)/.done: requirements.txt
 pytest: venv
 	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
 
-signoff: venv
-	signoff run signoff/bazra.toml
+# every configuration in signoff/, whole; each run's verdict is its last line
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: venv layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bazra_cbcore.py
@@ -34,6 +37,14 @@ tt: venv
 review: venv
 	signoff sim review/review.toml decoupling --corner ff_cold --samples 0
 	signoff sim review/review.toml base_return --corner ff_cold --samples 0
+
+# crossings of process, temperature and supply outside the sign-off corners, recorded in
+# doc/design_notes.rst
+CROSSINGS := ff_hot_1v8,ss_cold_2v2,rcwcs_ff_cold,rcwcs_ff_hot,rcbcs_ss_cold,rcbcs_ss_hot
+CROSSING_BENCHES := balun supply loop sp_hi sp_lo tran_hi
+
+crossings: venv
+	signoff sim review/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 --out build/signoff/crossings
 
 test: pytest signoff
 	@echo "open items (signoff/pending):"
