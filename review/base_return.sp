@@ -1,4 +1,4 @@
-base_return: high-range s-parameters with 0, 50 and 100 ph in each base decoupling return
+base_return: high-range s-parameters with the estimated base decoupling returns, then 0, 50 and 100 ph in each
 .include ../ip/bazra.sp
 
 .include ../benches/harness.sp
@@ -15,6 +15,10 @@ v2 rfout gnd dc 0 ac 1 portnum 2 z0 50
 .csparam Rbase=50
 
 .control
+* the estimated returns first, 20 ph on the cascode base and lrfgnd from the drawn strap
+sp lin 60 1e9 60e9
+wrs2p nominal.s2p
+
 * the cb returns are four slices in parallel, so each case puts a quarter on rfgnd
 foreach return 0.01 50 100
   alter l.xdut.xcore.xdrv.lcret = {$return}p
