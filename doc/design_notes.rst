@@ -444,3 +444,50 @@ schematic.
 Every overdrive row was met. The cascode peaks lower at +4 dBm than at -2 dBm, where
 ``tran_hi`` at ff_cold and 2.2 V read 2.97 V on the cascode and 2.38 V on the pair in
 the same session. The records were read, and the cause was not looked into further.
+
+Drawing the common-base core
+----------------------------
+
+The core was drawn by ``layout/bazra_cbcore.py`` and brought to zero DRC errors and an
+LVS match (``signoff run signoff/cbcore.toml --only drc,lvs``) through these failures:
+
+- Gaps in ThickGateOx between neighbouring HV PCells broke TGO.e. Each MOS row now sits
+  in one ThickGateOx box with 0.52 um (NMOS) and 0.62 um (PMOS) of end margin.
+- Base capacitor top plates at the MIM spacing of 0.6 um broke the 1.64 um TopMetal1
+  spacing (TM1.b). The capacitors are now 1.7 um apart.
+- The stacked replica rsil resistors, and the last of them against the pSD of ``xre``,
+  broke EXTB.b and EXTB.c. The stack pitch is now l + 1.4 um and ``xre`` moved down.
+- LVS split ``pbias``, ``fold`` and ``i_cb``, because Metal1 bridges between shared gate
+  bars stopped 0.02 um short of the PCell's gate-bar ends. They now overlap by 0.5 um.
+- A 5 um ``c_n`` jumper came 0.35 um from a collector bar of the p side (TM1.b), so it is
+  3 um wide.
+- A 3 by 3 via stack on a MOS gate bar reaches the source and drain strips with its
+  Metal1 pad, so gate and source bars take one-row stacks only.
+
+The device row came out 132 um long at a 12.1 um pitch, because the Nx = 4 PCell is
+12.25 um wide, against the planned 100 um. The p side takes the outer track of both bus
+pairs, so its taps are longer, and each feed sits 4 um off the row's centre because the
+inner bus's feed jumps the outer one. The extraction shows this as 47.4 fF on ``c_p``
+against 42.5 fF on ``c_n``, and 33.2 fF on ``e_p`` against 31.9 fF on ``e_n``. The
+mirror pairs of the bias loop are placed side by side with shared bars, not
+interdigitated.
+
+Bus inductance of the drawn core
+--------------------------------
+
+Extraction is capacitance only, so the inductance of the drawn buses was estimated from
+their lengths at 0.6 pH/um and added to the top level's wires. A bus fed at its centre
+counts its feed and its track weighted by the current that each part carries. That gave
+13 pH (``e_p``), 26 pH (``e_n``), 35 pH (``c_p``), 45 pH (``c_n``) and 7 pH on the
+``rfgnd`` strap, so ``lw_sp``, ``lw_sn``, ``lw_cp`` and ``lw_cn`` went from 24 pH to 37,
+50, 59 and 69 pH, and ``lrfgnd`` from 5 to 12 pH. The n side is longer because its feeds
+jump the p side's buses.
+
+With the extracted core and these inductances the high-range gain peak moved from
+24 GHz to 23 GHz, and S21 at 24 GHz read 17.9 dB at tt (``signoff sim
+signoff/bazra.toml sp_hi --corner tt``, 1 GHz steps). The interstage secondary's tuning
+capacitor went from 18.2 um to 16 um square and the output balun's collector capacitor
+from 6.3 um to 5.5 um square, which put the peak back between 24 and 25 GHz with 19.2 dB
+at 24 GHz. The emitter inductance raised the gain by about 2.5 dB over the schematic's
+16.5 dB, and the driven supply power at tt rose from 99.8 mW to 116.8 mW
+(``tran_hi`` at tt, extracted core), 3.2 mW inside the specification's 120 mW.
