@@ -3,6 +3,7 @@ import math
 import sys
 
 from .errors import MeasError
+from .hog import hog_figures
 from .ring import ring_figures
 from .sparams import s21_spread, sparam_figures
 from .settle import settle_figures
@@ -42,6 +43,16 @@ def labelled(texts):
     return files
 
 
+def sides(texts):
+    named = {}
+    for text in texts:
+        common, _, pattern = text.partition("=")
+        if not common or not pattern:
+            raise MeasError(f"'{text}' is not COMMON=PATTERN")
+        named[common] = pattern
+    return named
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bazra_meas")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -76,6 +87,14 @@ def main(argv=None):
     ring.add_argument("--start", type=float, required=True, help="s, after the kick")
     ring.add_argument("--corner", type=float, default=5e9, help="high-pass corner, Hz")
 
+    hog = commands.add_parser("hog", help="CB junction rise and current sharing from a raw file")
+    hog.add_argument("file")
+    hog.add_argument("--window", type=span, required=True, help="T0:T1 in s, averaged")
+    hog.add_argument("--junctions", required=True, help="pattern of the devices' thermal nodes")
+    hog.add_argument("--side", action="append", required=True, metavar="COMMON=PATTERN",
+                     help="a side's common emitter node and its ballast nets")
+    hog.add_argument("--count", type=int, required=True, help="number of devices")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "sparams":
@@ -84,6 +103,8 @@ def main(argv=None):
             figures = {"s21_spread_db": s21_spread(args.files, args.f0)}
         elif args.command == "ring":
             figures = ring_figures(labelled(args.files), args.start, args.corner)
+        elif args.command == "hog":
+            figures = hog_figures(args.file, args.window, args.junctions, sides(args.side), args.count)
         elif args.command == "settle":
             figures = settle_figures(args.file, segments(args.segment), args.compare, args.band)
         else:

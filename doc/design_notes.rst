@@ -143,6 +143,27 @@ spread from 30.2 K to 65.3 K, two above 60 K, so the replica's area draw is not 
 cause. The change was taken back, because it cost 2.6 mA of idle current for nothing.
 The row stays open.
 
+Thermal nodes after extraction
+------------------------------
+
+The ``hog`` bench named each CB device's thermal node (``xqp1.t`` and so on), which
+an extracted core with renumbered devices would not have. ngspice 45 takes no
+pattern in ``.save`` or ``save``. A name such as ``v(x*.t)`` matches no vector, and
+the transient is then not run ("no data saved for Transient analysis"). The bench
+now saves every vector over the last 2.1 ns, puts it on a 5 ps grid (about 3.5 MB
+a run, against 50 MB for every time step) and writes ``hog.raw``. The post script
+(``bazra_meas hog``) picks the thermal nodes matching ``xdut.xcore.xcb.xq[pn]*.t``
+and fails unless it finds exactly eight. The device currents come from the labelled
+ballast nets ``ep1`` to ``en4`` against ``e_p`` and ``e_n``. The pattern relies on
+the pair's devices keeping their ``xqp`` and ``xqn`` names, which signoff keeps for a
+device drawn as one device. A renamed device leaves fewer than eight, and the run
+fails.
+
+One nominal run at tt, 125 C and 2.2 V (``signoff sim signoff/bazra.toml hog --corner
+tt --samples 0 --at temp=125 --at vdd=2.2``, schematic) read 50.5555 K and a share
+of 1 with the named probes, and 50.5556 K and 1.0000 with the pattern. The 0.1 mK
+comes from the coarser time step and the grid.
+
 Interstage balun loss
 ---------------------
 

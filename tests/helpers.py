@@ -34,3 +34,14 @@ def write_wrdata(path, time, columns):
     lines = [" " + "".join(f"{name:<16}" for name in names)]
     lines += [" " + "".join(f"{value: .8e}  " for value in row) for row in data]
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def write_raw(path, time, vectors):
+    """An ngspice binary raw file of one real transient plot, as the control command write makes it."""
+    names = ["time", *vectors]
+    header = ["Title: measurement test case", "Date: none", "Plotname: Transient Analysis",
+              "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {len(time)}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}"
+               for index, name in enumerate(names)]
+    data = np.column_stack([time, *vectors.values()]).astype("<f8")
+    Path(path).write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data.tobytes())
