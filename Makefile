@@ -1,5 +1,6 @@
 PYTHON ?= python3
 VENV := build/venv
+PDK_ROOT ?= /opt/pdk
 BENCHES := sp_hi sp_lo spread tran_hi overdrive match loop powerup supply cmkick balun hog
 
 .PHONY: all venv test pytest signoff tt review crossings layout plot clean
@@ -16,11 +17,21 @@ $(VENV)/.done: requirements.txt
 pytest: venv
 	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
 
-# every configuration in signoff/, whole; each run's verdict is its last line
+# every configuration in signoff/, whole, side by side; each run's verdict is the last
+# line of its log, and any run that fails fails the target
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: venv layout
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	mkdir -p build/logs
+	status=0; \
+	for config in $(CONFIGS); do \
+	    (signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1; \
+	     echo $$? > build/logs/$$(basename $$config .toml).status) & \
+	done; wait; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); cat build/logs/$$name.log; \
+	    [ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bazra_cbcore.py

@@ -131,17 +131,86 @@ CB junction rise under drive at 125 C and 2.2 V
 -----------------------------------------------
 
 The ``hog`` row (highest CB junction rise at most 60 K over 20 mismatch samples, driven
-at -2 dBm, 125 C and 2.2 V) is missed. The nominal run reads 49.4 K, because the pair's
-DC current under drive is about three times its idle current there, and the samples
-spread from 30.9 K to 62.3 K, three of them above 60 K. The largest device's share of
-its side stays at 1.15 or less, so the spread is in the pair's total current, not in
-the sharing between slices.
+at -2 dBm, 125 C and 2.2 V) was missed with four-stripe devices. The nominal run read
+49.4 K, because the pair's DC current under drive is about three times its idle current
+there, and the samples spread from 30.9 K to 62.3 K, three of them above 60 K. The
+largest device's share of its side stayed at 1.15 or less, so the spread is in the
+pair's total current, not in the sharing between slices.
 
 Attempt 1 replaced the one-stripe CB replica by four one-stripe devices, so that the
 pair's current would follow a replica area with half the sigma. The samples then
 spread from 30.2 K to 65.3 K, two above 60 K, so the replica's area draw is not the
 cause. The change was taken back, because it cost 2.6 mA of idle current for nothing.
-The row stays open.
+
+Attempt 2 made every CB device six stripes instead of four at the same pair current.
+Each device then dissipates about the same power through a thermal resistance of
+2.3 kK/W instead of 3.3 kK/W (the kit's rth scales as Nx to the power -0.9). The
+replica stays one stripe at the pair's new density (0.583 mA at 27 C), so its chains
+follow the ratio of 48 instead of 32. The changes to ``bazra_cbcore`` are these:
+
+============================  =========================================================
+device                        change
+============================  =========================================================
+``xqp1`` to ``xqn4``          ``Nx`` 4 to 6
+``xrr1`` to ``xrr12``         twelve slice resistors in the replica's base chain
+                              instead of eight (``xrr9`` to ``xrr12`` added)
+``xrd1`` to ``xrd6``          six rsil in the replica's ballast chain instead of four
+                              (``xrd5`` and ``xrd6`` added)
+``rsec``, so ``xre``          24 secondary halves instead of 16 (16.3 ohm)
+``xrref``                     ``11.93*rsec`` instead of ``17.9*rsec``, so the same
+                              length, because the drop that it copies is the same
+============================  =========================================================
+
+The ``match`` bench compares the pair with 48 times its replica. The 20 samples
+(``signoff sim signoff/bazra.toml hog --corner tt``, schematic) read 39.0 K to 56.1 K,
+none above 60 K, and ``slice_max_ratio`` stays at 1.14 or less. The nominal run reads
+43.8 K, against 50.6 K before (``--samples 0 --at temp=125 --at vdd=2.2``), a smaller
+drop than the thermal resistance alone gives, because the larger devices rectify more
+current under drive. Every
+locked row that the change could touch held, from single-bench runs at the four
+corners (``signoff sim signoff/bazra.toml BENCH --corner C --samples 0``, ``loop`` at tt
+and ff_cold):
+
+==============================================  ============  ===================
+figure                                          limit         worst corner
+==============================================  ============  ===================
+S21 at 24 GHz, high range                       at least 12   14.50 dB (ss_hot)
+S21 at 24 GHz, low range                        at least 8    12.45 dB (ss_hot)
+output power, -2 dBm in                         at least 8    10.12 dBm (ss_cold)
+S21 spread, -40 to 125 C                        at most 3     1.07 dB (ss_cold)
+Rollett K, lowest of both ranges                above 1       337 (ss_hot)
+B1, lowest of both ranges                       above 0       0.194
+Q1 peak VCE at 2.2 V                            at most 1.5   1.01 V (ff_cold)
+CB devices' peak VCB at 2.2 V                   at most 3.5   3.02 V (ff_cold)
+DC power at 2.0 V, tt, idle and driven          at most 120   86.6 and 106.8 mW
+bias loops' phase margin, 1.8 and 2.2 V         at least 45   60.1 deg (ff_cold)
+pair against 48 replicas                        within 5%     +3.7% (ss_cold)
+slowest CB common-mode ring Q                   at most 20    8.4 (ff_cold)
+==============================================  ============  ===================
+
+The larger devices also raised S21 at tt from 16.5 dB to 17.2 dB and the output power
+at ss_cold from 9.4 dBm to 10.1 dBm. The driven DC power at tt rose by 7 mW, because
+the pair rectifies more. The imbalance over 20 samples at tt moved from -12.0 to
++10.2% to -11.2 to +9.6% at 3 sigma.
+
+Attempt 2 was made on the schematic while the core was being drawn with four-stripe
+devices, and it is not yet in the drawn core, the bus inductances or the balun tuning
+that followed. The amplifier as signed off therefore still has four-stripe devices. On
+the extracted core, with the bus inductances and the re-centred tuning, the gain at
+24 GHz is 2.6 dB higher than on the schematic, the pair is driven harder, and the whole
+run of 2026-12-22 read 51.3 K to 77.1 K over the 20 samples, so the row stays open. The
+six-stripe devices must next be drawn, and the gain brought back toward 16.5 dB, before
+the row is judged again.
+
+Under drive the CB bias loop does not settle at 125 C and 2.2 V. A 150 ns run of the
+nominal four-stripe circuit, in a deck built on the ``hog`` bench, showed the base line
+rising from 0.83 V to 0.93 V within 10 ns of the drive's start, because the pair's
+outward base current grows from 0.18 mA to 0.90 mA faster than the loop moves its
+sink. The loop then pulls the line down to 0.74 V, below its idle value, and the
+cycle repeats with a period near 90 ns. The junction swings between 18 K and 58 K and
+the output power with it (13.2 dBm at 12 ns, 9.0 dBm at 60 ns). The bench's window
+from 10 ns to 12 ns reads the first rise, and the first peak, near 21 ns, is higher
+(58.5 K nominal and 68.3 K in sample 10, against 50.6 K and 62.3 K in the window).
 
 Thermal nodes after extraction
 ------------------------------
@@ -512,3 +581,10 @@ from 6.3 um to 5.5 um square, which put the peak back between 24 and 25 GHz with
 at 24 GHz. The emitter inductance raised the gain by about 2.5 dB over the schematic's
 16.5 dB, and the driven supply power at tt rose from 99.8 mW to 116.8 mW
 (``tran_hi`` at tt, extracted core), 3.2 mW inside the specification's 120 mW.
+
+One attempt to take the gain back by more driver degeneration was run and dropped. With
+the degeneration rppd 7 um wide instead of 11 um, S21 at tt came to 16.2 dB and the
+driven supply power to 103 mW, but at ss_hot S21 fell to 9.9 dB and the spread at
+ss_cold reached 4.4 dB (``signoff sim signoff/bazra.toml sp_hi,spread --corner
+tt,ss_cold,ss_hot,ff_cold``, extracted core), because Q1 then runs short of gain when
+its transit time is longest. The degeneration stays at 11 um.
