@@ -25,45 +25,61 @@ rather than collector-emitter breakdown.
 
 ## Results
 
-Every figure below is from the schematic (no layout is extracted yet), in the whole
-sign-off run `signoff run signoff/bazra.toml` of 2026-12-22 on the circuits of commit
-54db324, except the 30 ns record, which is one `tran_hi` run at tt in the same
-session. Corners are tt (2.0 V, 27 C), ss_cold (1.8 V, -40 C), ss_hot (1.8 V, 125 C)
-and ff_cold (2.2 V, -40 C).
+The table gives each figure twice. The schematic columns come from the whole sign-off
+run `signoff run signoff/bazra.toml` of 2026-12-22 on the circuits of commit 54db324,
+before the core was drawn, except the rows marked (a), which come from single-bench
+runs of the same day on the circuits of commit a4f4946 (equal to those of 54db324).
+The extracted columns come from the whole run of 2026-12-22 on the circuits of commit
+0e12f98, in which `bazra_cbcore` is the netlist that Magic extracts from the drawn core
+(capacitance only) and the other blocks are their schematics. Between the two runs the
+core's bus inductances went into the top level and the balun tuning was re-centred (see
+the design notes). Corners are tt (2.0 V, 27 C), ss_cold (1.8 V, -40 C), ss_hot (1.8 V,
+125 C) and ff_cold (2.2 V, -40 C).
 
-| figure | limit | tt | worst corner |
-|---|---|---|---|
-| S21 at 24 GHz, high range | at least 12 dB | 16.5 dB | 13.8 dB (ss_hot) |
-| S21 at 24 GHz, low range | at least 8 dB | 14.4 dB | 11.8 dB (ss_hot) |
-| output power, -2 dBm in, high range | at least 8 dBm | 11.9 dBm | 9.4 dBm (ss_cold) |
-| output power over 20 mismatch samples, tt | at least 8 dBm | 10.9 to 12.9 dBm | |
-| S21 spread, -40 to 125 C | at most 3 dB | 0.58 dB | 0.90 dB (ss_cold, ss_hot) |
-| Rollett K, 1 to 60 GHz, lowest of both ranges | above 1 | 873 | 415 (ss_hot) |
-| B1, 1 to 60 GHz, lowest of both ranges | above 0 | 0.194 | 0.193 (ff_cold) |
-| Q1 peak VCE at 2.2 V, -2 dBm in | at most 1.5 V | 0.67 V | 1.01 V (ff_cold) |
-| CB devices' peak VCB at 2.2 V, -2 dBm in | at most 3.5 V | 2.28 V | 2.97 V (ff_cold) |
-| of which cascode Q2 (*) | | 1.58 V | 2.97 V (ff_cold) |
-| of which CB pair, worst of eight (*) | | 2.28 V | 2.38 V (ff_cold) |
-| DC power at 2.0 V, idle and driven | at most 120 mW | 86.3 and 99.8 mW | |
-| bias loops' phase margin at 1.8 and 2.2 V | at least 45 deg | 64.1 deg | 60.1 deg (ff_cold) |
-| cascode Q2 peak VCB, +4 dBm in, 2.2 V (stretch, *) | at most 3.5 V | 1.96 V | 2.43 V (ff_cold) |
-| CB pair peak VCB, +4 dBm in, 2.2 V (stretch, *) | at most 3.5 V | 2.48 V | 2.61 V (ff_cold) |
-| Q1 peak VCE, +4 dBm in, 2.2 V (stretch, *) | at most 1.5 V | 0.90 V | 1.03 V (ff_cold) |
-| S11, 23 to 25 GHz (stretch) | at most -10 dB | -24.2 dB | -20.2 dB (ff_cold) |
-| CB pair imbalance, 3 sigma of 20 samples (stretch) | within 10% | -12.0 to +10.2% | |
-| bond-wire resonance Q | at most 2 | 1.25 | 1.73 (ff_cold) |
-| slowest CB common-mode ring Q, both ranges | at most 20 | 6.2 | 6.7 (ff_cold) |
-| collector common-mode impedance at 48 GHz | at most 20 ohm | 7.1 ohm | 11.1 ohm (ff_cold) |
-| highest CB junction rise, -2 dBm, 125 C, 2.2 V, 20 samples | at most 60 K | 62.3 K, missed | |
+| figure | limit | schematic tt | schematic worst | extracted tt | extracted worst |
+|---|---|---|---|---|---|
+| S21 at 24 GHz, high range | at least 12 dB | 16.5 dB | 13.8 dB (ss_hot) | 19.2 dB | 16.1 dB (ss_hot) |
+| S21 at 24 GHz, low range | at least 8 dB | 14.4 dB | 11.8 dB (ss_hot) | 17.2 dB | 14.1 dB (ss_hot) |
+| output power, -2 dBm in, high range | at least 8 dBm | 11.9 dBm | 9.4 dBm (ss_cold) | 14.1 dBm | 10.8 dBm (ss_cold) |
+| output power over 20 mismatch samples, tt | at least 8 dBm | 10.9 to 12.9 dBm | | 13.2 to 14.7 dBm | |
+| S21 spread, -40 to 125 C | at most 3 dB | 0.58 dB | 0.90 dB (ss_cold, ss_hot) | 0.62 dB | 1.03 dB (ss_cold) |
+| Rollett K, 1 to 60 GHz, lowest of both ranges | above 1 | 873 | 415 (ss_hot) | 235 | 120 (ss_hot) |
+| B1, 1 to 60 GHz, lowest of both ranges | above 0 | 0.194 | 0.193 (ff_cold) | 0.194 | 0.194 (ss_cold) |
+| Q1 peak VCE at 2.2 V, -2 dBm in | at most 1.5 V | 0.67 V | 1.01 V (ff_cold) | 0.69 V | 0.89 V (ff_cold) |
+| cascode Q2 peak VCB at 2.2 V, -2 dBm in | at most 3.5 V | 1.58 V (a) | 2.97 V (ff_cold, a) | 1.93 V | 2.97 V (ff_cold) |
+| CB pair peak VCB at 2.2 V, -2 dBm in, worst of eight | at most 3.5 V | 2.28 V (a) | 2.38 V (ff_cold, a) | 2.65 V | 2.86 V (ff_cold) |
+| DC power at 2.0 V, idle and driven | at most 120 mW | 86.3 and 99.8 mW | | 86.5 and 116.8 mW | |
+| bias loops' phase margin at 1.8 and 2.2 V | at least 45 deg | 64.1 deg | 60.1 deg (ff_cold) | 64.1 deg | 60.1 deg (ff_cold) |
+| cascode Q2 peak VCB, +4 dBm in, 2.2 V (stretch) | at most 3.5 V | 1.96 V (a) | 2.43 V (ff_cold, a) | | 2.69 V (ff_cold) |
+| CB pair peak VCB, +4 dBm in, 2.2 V (stretch) | at most 3.5 V | 2.48 V (a) | 2.61 V (ff_cold, a) | | 3.05 V (ff_cold) |
+| Q1 peak VCE, +4 dBm in, 2.2 V (stretch) | at most 1.5 V | 0.90 V (a) | 1.03 V (ff_cold, a) | | 1.02 V (ss_hot) |
+| S11, 23 to 25 GHz (stretch) | at most -10 dB | -24.2 dB | -20.2 dB (ff_cold) | -24.4 dB | -20.2 dB (ff_cold) |
+| CB pair imbalance, 3 sigma of 20 samples (stretch) | within 10% | -12.0 to +10.2% | | -14.2 to +13.4%, missed | |
+| pair current against 32 replicas, idle | within 5% | 2.4% | 3.3% (ss_cold) | 2.4% | 3.3% (ss_cold) |
+| bond-wire resonance Q | at most 2 | 1.25 | 1.73 (ff_cold) | 1.28 | 1.74 (ff_cold) |
+| slowest CB common-mode ring Q, both ranges | at most 20 | 6.2 | 6.7 (ff_cold) | 8.2 | 8.3 (ff_cold) |
+| collector common-mode impedance at 48 GHz | at most 20 ohm | 7.1 ohm | 11.1 ohm (ff_cold) | 7.1 ohm | 11.2 ohm (ff_cold) |
+| highest CB junction rise, -2 dBm, 125 C, 2.2 V, 20 samples | at most 60 K | 62.3 K, missed | | 77.1 K, missed | |
 
-Rows marked (*) come from single-bench runs of 2026-12-22 on the circuits of commit
-a4f4946, which match those of 54db324: `tran_hi` at 2.2 V at the four corners, and
-`overdrive` at the four corners. The crossings of process, supply and temperature
-outside the four corners (`make crossings`) are recorded in the design notes.
+The extracted core's gain at 24 GHz is 2.6 dB above the schematic's, because the
+emitter bus inductance steps up the CB pair's input, and the driven supply power at tt
+is 3.2 mW inside its limit. In the extracted run the driven supply power at ss_hot and
+2.2 V reads 205 mW, because the CB bias loop does not settle under drive at 125 C (see
+the pending list). The 30 ns `tran_hi` run at tt held the output power within 0.1 dB
+of its final 11.85 dBm from 4 ns on (schematic), so the bench runs 10 ns. The crossings
+of process, supply and temperature outside the four corners (`make crossings`, on the
+schematic) are recorded in the design notes. The model and its peak PAE are not built
+yet.
 
-The 30 ns `tran_hi` run at tt held the output power within 0.1 dB of its final
-11.85 dBm from 4 ns on, so the bench runs 10 ns. The model, its peak PAE and the
-drawn core are not built yet.
+## Drawn core
+
+`layout/bazra_cbcore.py` draws `bazra_cbcore` from the PDK's PCells, and `make layout`
+writes `build/gds/bazra_cbcore.gds`. Its own configuration `signoff/cbcore.toml` holds
+it to zero DRC errors and an LVS match, simulates the extracted netlist between the two
+balun models at tt, ss_cold and ff_cold, and plants a shorted emitter ballast that LVS
+must catch. The core is 262 um by 92 um. `make plot` draws `doc/cbcore_layout.png`.
+
+![drawn core](doc/cbcore_layout.png)
 
 ## Interface
 
@@ -98,8 +114,8 @@ bond-wire leads (1 nH and 0.1 ohm each) on the side of the supply source.
 
 ## Running
 
-The project needs ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 and the
-sign-off command `signoff`, which runs the benches at every corner and holds each figure
+The project needs ngspice 45, KLayout, Magic, Netgen, the IHP SG13G2 kit under `PDK_ROOT`,
+Python 3.11 and the sign-off command `signoff`, which runs the benches at every corner and holds each figure
 to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item stands on `signoff/pending`.
 
@@ -109,6 +125,7 @@ SIGNOFF OPEN means that every failing item stands on `signoff/pending`.
 | `make test` | the measurement tests, the whole sign-off run, and the pending list (what CI runs) |
 | `make review` | the recorded design-review runs (`review/`), outside CI |
 | `make crossings` | the six crossings of `review/crossings.toml`, outside CI |
+| `make layout` | draws the core into `build/gds/` (run by `make test`) |
 
 `make test` builds a virtual environment under `build/` with numpy, scipy,
 scikit-rf, matplotlib and pytest. Runs land under `build/signoff/`.
