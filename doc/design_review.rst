@@ -4,7 +4,8 @@ Design review
 The plan was reviewed three times before design work, and once more as a list of
 cases, by reviewers who had no part in it. Nothing was simulated in those reviews. The
 table keeps each finding with its failing case, its severity, the fix that was made or
-the reason for none, and the test or run that covers it. Findings 12 to 15 were raised
+the reason for none, and the test or run that covers it. Findings 20 to 26 came from a
+fourth review of the landed amplifier. Findings 12 to 15 were raised
 again as a separate list of cases after the plan was fixed. Results are from the
 schematic. Unless a row names another run, they come from the whole sign-off run of
 2026-12-22 on the circuits of commit 54db324.
@@ -121,7 +122,9 @@ Findings
      - risk
      - The base capacitors return on the port ``rfgnd``, and the top level puts 5 pH
        (20 pH a slice) from ``rfgnd`` to ``gnd``.
-     - In the schematic now. The extracted runs wait for the drawn core.
+     - ``sp_hi`` and ``cmkick`` at every corner on the extracted core, with ``lrf``
+       at 12 pH from ``rfgnd`` to ``gnd`` (whole run on the circuits of commit 0e12f98):
+       ``k_min`` at least 120 and ``cm_q`` at most 8.3.
    * - 16
      - The output halves' common-mode inductance resonates with the collector
        capacitance near 2f, which deepens the collector troughs.
@@ -147,6 +150,60 @@ Findings
    * - 19
      - ``hog`` probed junctions by instance name, which extraction renumbers.
      - risk
-     - Not fixed yet. ``hog`` still names the thermal nodes and emitter nets of the
-       schematic, which holds while the core is not drawn.
-     - On the pending list with the drawn core.
+     - ``hog`` saves every vector over its window and its post script picks the
+       thermal nodes of the CB devices by pattern, failing unless it finds eight. The
+       device currents come from the labelled ballast nets.
+     - ``hog`` at tt, 125 C and 2.2 V on the extracted core (``signoff sim
+       signoff/bazra.toml hog --corner tt --samples 0 --at temp=125 --at vdd=2.2``):
+       eight junctions found, 63.3 K.
+   * - 20
+     - The cascode base capacitor written 100 times too small leaves ``k_min`` at 22 to
+       33, so no row catches it.
+     - risk
+     - Planted all the same, with the supply damping fault as the circuit fault that
+       must be caught.
+     - ``[[fault]]`` entries of ``signoff/bazra.toml``. ``supply_damping`` is caught by
+       ``supply_q`` (3.19 at ff_cold). ``cascode_cap`` leaves ``k_min`` at 22.2 to 32.6
+       and stands on the pending list as a listed miss. The fault is aimed at ``k_hi``
+       alone, because a fault on every row would rerun the whole specification.
+   * - 21
+     - An extra CB mirror leg raises the driven supply power only to 116 to 126 mW.
+     - risk
+     - The mirror fault becomes the ``i_cb`` diode at half width.
+     - Lands with the model. Not built yet.
+   * - 22
+     - Capacitance-only extraction hides the bus inductance of a long core.
+     - likely miss
+     - Bus lengths read from the drawn core, their inductance in the top level, then the
+       balun tuning re-centred.
+     - The drawn row is 132 um long. ``lw_sp``, ``lw_sn``, ``lw_cp``, ``lw_cn`` and
+       ``lrfgnd`` are 37, 50, 59, 69 and 12 pH (design notes). ``review/base_return.sp``
+       at ff_cold with the new returns: ``k_min`` 379 and S21 19.5 dB, and 213, 144 and
+       54 with 0, 50 and 100 pH on each return. Whole run on the extracted core:
+       ``pout_hi`` at least 10.8 dBm (ss_cold).
+   * - 23
+     - An envelope-formula fit of the instantaneous limiter reads 2.1 dB high.
+     - risk
+     - The fit uses the limiter's own fundamental.
+     - Lands with the model. Not built yet.
+   * - 24
+     - Six fit transients a corner take 9 to 18 minutes.
+     - risk
+     - One stepped transient a corner.
+     - Lands with the model. Not built yet.
+   * - 25
+     - ``hog_tj`` is missed because the pair's DC current under drive rises about three
+       times at 125 C and 2.2 V.
+     - risk
+     - Attempts at the current under drive and the power density a stripe.
+     - Attempt 2, six-stripe devices, met the row on the schematic (39.0 to 56.1 K) but
+       is not drawn yet. On the extracted core the whole run reads 51.3 to 77.1 K, so the
+       row stays open. The bias loop does not settle under drive at 125 C (design notes).
+   * - 26
+     - The README's CB peak VCB was the cascode device's, and the +4 dBm run was not
+       built.
+     - risk
+     - ``tran_hi`` prints the cascode's and the pair's peaks apart, and ``overdrive``
+       runs +4 dBm at 2.2 V.
+     - ``overdrive`` at every corner on the extracted core: cascode 2.69 V, pair 3.05 V,
+       Q1 1.02 V at worst, against 3.5 V and 1.5 V (stretch rows, met).
