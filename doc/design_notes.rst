@@ -202,6 +202,29 @@ run of 2026-12-22 read 51.3 K to 77.1 K over the 20 samples, so the row stays op
 six-stripe devices must next be drawn, and the gain brought back toward 16.5 dB, before
 the row is judged again.
 
+Under drive the CB bias loop did not settle at 125 C and 2.2 V. A 150 ns run of the
+nominal four-stripe schematic, in a private deck built on the ``hog`` bench and not
+kept, showed the base line rising from 0.83 V to 0.93 V within 10 ns of the drive's
+start, because the pair's outward base current grows from 0.18 mA to 0.90 mA faster
+than the loop moves its sink. The loop then pulled the line down to 0.74 V, and the
+cycle repeated with a period near 90 ns. The junction swung between 18 K and 58 K, and
+the output power with it (13.2 dBm at 12 ns, 9.0 dBm at 60 ns). The bench's window from
+10 ns to 12 ns reads the first rise, and the first peak near 21 ns is higher (58.5 K
+nominal against 50.6 K in the window). The one-stripe shunt diode on 200 ohm takes up
+too little of the extra base current, so the line's own conductance turns negative under
+drive, as it does at idle in the low range without the shunt.
+
+Attempt 3, on top of attempt 2 and also on the schematic alone, stiffened that shunt
+(``xqsh`` Nx 1 to 4, ``xrsh`` 200 ohm to 51 ohm, 0.75 um long at 5 um) and tripled the
+pull-up that feeds it (``xmp3`` eleven units to 33, 660 um wide with 66 fingers). The
+same 150 ns run then settled, the line overshooting to 0.86 V and settling at 0.81 V,
+and the junction peaking at 31.5 K. The 20 samples read 25.5 K to 43.8 K (nominal
+29.1 K), and single-bench runs at the four corners held every locked row (worst S21
+14.65 dB, output power 10.31 dBm, spread 1.04 dB, K 324, CB VCB 3.02 V, driven supply
+power 110.4 mW at tt, loop margin 60.1 degrees). It costs 5 mW of idle power at tt. Only
+the nominal circuit at tt, 125 C and 2.2 V was run for 150 ns. Like attempt 2, it is not
+yet in the drawn core.
+
 Under drive the CB bias loop does not settle at 125 C and 2.2 V. A 150 ns run of the
 nominal four-stripe circuit, in a deck built on the ``hog`` bench, showed the base line
 rising from 0.83 V to 0.93 V within 10 ns of the drive's start, because the pair's
