@@ -1,6 +1,7 @@
 PYTHON ?= python3
 VENV := build/venv
 PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 BENCHES := sp_hi sp_lo spread tran_hi overdrive match loop powerup supply cmkick balun hog
 
 .PHONY: all venv test pytest signoff tt review crossings layout plot clean
@@ -34,11 +35,11 @@ signoff: venv layout
 	done; exit $$status
 
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bazra_cbcore.py
+	$(KLAYOUT) layout/bazra_cbcore.py
 
 # doc/cbcore_layout.png is committed with its generator
 plot: layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot_layout.py
+	$(KLAYOUT) layout/plot_layout.py
 
 # every bench at the typical corner, nominal devices
 tt: venv

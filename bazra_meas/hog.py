@@ -4,23 +4,7 @@ import numpy as np
 
 from .errors import MeasError
 from .raw import read_raw
-
-
-def window_mean(time, values, start, stop):
-    """Time average of a record from start to stop by the trapezoidal rule.
-
-    The ends are interpolated linearly, so a record on any time grid gives the
-    same figure as ngspice's meas avg. Raises MeasError for a window outside the
-    record.
-    """
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasError(f"window {start:.4g} to {stop:.4g} s is outside the record "
-                        f"{time[0]:.4g} to {time[-1]:.4g} s")
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    samples = np.concatenate(([np.interp(start, time, values)], values[inside],
-                              [np.interp(stop, time, values)]))
-    return float(np.sum(np.diff(grid) * (samples[1:] + samples[:-1]) / 2) / (stop - start))
+from .tran import mean_over
 
 
 def matching(names, pattern):
@@ -44,7 +28,7 @@ def hog_figures(path, window, junctions, sides, count):
     nodes = matching(data, junctions)
     if len(nodes) != count:
         raise MeasError(f"{path}: {len(nodes)} vectors match '{junctions}', {count} expected")
-    rises = [window_mean(time, data[node], start, stop) for node in nodes]
+    rises = [mean_over(time, data[node], start, stop) for node in nodes]
 
     shares = []
     for common, pattern in sides.items():
@@ -53,7 +37,7 @@ def hog_figures(path, window, junctions, sides, count):
         nets = [net for net in matching(data, pattern) if net != common.lower()]
         if not nets:
             raise MeasError(f"{path}: no vector matches '{pattern}'")
-        drops = np.array([window_mean(time, data[net] - data[common.lower()], start, stop)
+        drops = np.array([mean_over(time, data[net] - data[common.lower()], start, stop)
                           for net in nets])
         if np.mean(drops) <= 0:
             raise MeasError(f"{path}: mean drop from '{pattern}' to '{common}' is not positive")

@@ -20,7 +20,7 @@ ricb vdd i_cb 1meg
 rdrv p vdd 50
 xibal p vdd s_p s_n gnd bazra_ibal
 xcb s_p s_n c_p c_n vdd gnd rfgnd i_cb line line bazra_cbcore
-lrf rfgnd gnd 5p
+lrf rfgnd gnd 12p
 xobal c_p c_n vdd out gnd bazra_obal
 rload out gnd 50
 

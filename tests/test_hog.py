@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 
 from bazra_meas import MeasError
-from bazra_meas.hog import hog_figures, window_mean
+from bazra_meas.hog import hog_figures
 from bazra_meas.raw import read_raw
+from bazra_meas.tran import mean_over
 from helpers import run_cli, write_raw
 
 CORE = "xdut.xcore.xcb"
@@ -30,12 +31,12 @@ def core_record(path, rises, drops, extra=None):
     write_raw(path, time, vectors)
 
 
-def test_window_mean_of_a_ramp_and_whole_cycles():
+def test_mean_over_of_a_ramp_and_whole_cycles():
     time = np.linspace(0, 10e-9, 7)
-    assert window_mean(time, time * 1e9, 2e-9, 6e-9) == pytest.approx(4.0)
+    assert mean_over(time, time * 1e9, 2e-9, 6e-9) == pytest.approx(4.0)
     time = np.linspace(0, 2e-9, 4801)
     tone = 1.5 + np.sin(2 * np.pi * 24e9 * time)
-    assert window_mean(time, tone, 0, 2e-9) == pytest.approx(1.5, abs=1e-9)
+    assert mean_over(time, tone, 0, 2e-9) == pytest.approx(1.5, abs=1e-9)
 
 
 def test_known_rise_and_share(tmp_path):
