@@ -4,33 +4,33 @@
 xrb1 line_in base1 gnd rppd w=4u l=0.5u ; 50 ohm, symmetry only
 xqp1 c_p base1 ep1 gnd npn13G2 Nx=4 ; 0.875 ma a stripe at 27 c
 xqn1 c_n base1 en1 gnd npn13G2 Nx=4
-xrep1 ep1 e_p gnd rsil w=10u l=6.5u ; 5.4 ohm with its heads, above the 2.5 ohm that the plan's electrothermal loop gain of
+xrep1 ep1 e_p gnd rsil w=9.76u l=6.31u ; 5.44 ohm with its heads (9.76 um wide to fit the 10.45 um row pitch), above the 2.5 ohm that the plan's electrothermal loop gain of
 * 0.35 at 125 c asks for; it keeps the hottest sample's junction under 60 k at the first peak under drive, near 21 ns
-xren1 en1 e_n gnd rsil w=10u l=6.5u
+xren1 en1 e_n gnd rsil w=9.76u l=6.31u
 xcb1 base1 rfgnd cap_cmim w=31.5u l=31.5u ; 1.5 pf, resonates with 20 ph near 29 ghz
 
 * slice 2
 xrb2 line_in base2 gnd rppd w=4u l=0.5u
 xqp2 c_p base2 ep2 gnd npn13G2 Nx=4
 xqn2 c_n base2 en2 gnd npn13G2 Nx=4
-xrep2 ep2 e_p gnd rsil w=10u l=6.5u
-xren2 en2 e_n gnd rsil w=10u l=6.5u
+xrep2 ep2 e_p gnd rsil w=9.76u l=6.31u
+xren2 en2 e_n gnd rsil w=9.76u l=6.31u
 xcb2 base2 rfgnd cap_cmim w=31.5u l=31.5u
 
 * slice 3
 xrb3 line_in base3 gnd rppd w=4u l=0.5u
 xqp3 c_p base3 ep3 gnd npn13G2 Nx=4
 xqn3 c_n base3 en3 gnd npn13G2 Nx=4
-xrep3 ep3 e_p gnd rsil w=10u l=6.5u
-xren3 en3 e_n gnd rsil w=10u l=6.5u
+xrep3 ep3 e_p gnd rsil w=9.76u l=6.31u
+xren3 en3 e_n gnd rsil w=9.76u l=6.31u
 xcb3 base3 rfgnd cap_cmim w=31.5u l=31.5u
 
 * slice 4
 xrb4 line_in base4 gnd rppd w=4u l=0.5u
 xqp4 c_p base4 ep4 gnd npn13G2 Nx=4
 xqn4 c_n base4 en4 gnd npn13G2 Nx=4
-xrep4 ep4 e_p gnd rsil w=10u l=6.5u
-xren4 en4 e_n gnd rsil w=10u l=6.5u
+xrep4 ep4 e_p gnd rsil w=9.76u l=6.31u
+xren4 en4 e_n gnd rsil w=9.76u l=6.31u
 xcb4 base4 rfgnd cap_cmim w=31.5u l=31.5u
 
 * replica
@@ -46,7 +46,7 @@ xrr6 rb5 rb6 gnd rppd w=4u l=0.5u
 xrr7 rb6 rb7 gnd rppd w=4u l=0.5u
 xrr8 rb7 rep_b gnd rppd w=4u l=0.5u
 xqr vdd rep_b rep_d gnd npn13G2 Nx=1 ; one stripe at the pair's density and collector potential
-xrd rep_d rep_e gnd rsil w=2.5u l=6.5u ; a device ballast at a quarter of its width, heads and all, for a quarter of the area
+xrd rep_d rep_e gnd rsil w=2.44u l=6.31u ; a device ballast at a quarter of its width, heads and all, for a quarter of the area
 xre rep_e gnd gnd rppd w=20u l={(rsec-3.5)*20.006u/260} ; 16 secondary halves, 10.9 ohm; the two heads add 3.5 ohm
 
 * reference

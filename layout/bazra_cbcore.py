@@ -3,13 +3,18 @@ import pya
 
 # pair device and emitter ballast, kept in step with ip/bazra_cbcore.sp
 NX = 4
-BALLAST_W = 10.0
-BALLAST_L = 6.5
-REPLICA_BALLAST_W = 2.5
+BALLAST_W = 9.76
+BALLAST_L = 6.31
+REPLICA_BALLAST_W = 2.44
 
 STRIPE_PITCH = 1.85
-PITCH = 12.1
-REPLICA_SLOT = 11.0
+# the shortest pitch that the kit's DRC deck takes: each device's TRANS marker (the hole
+# in its pSD ring, 10.45 um wide) abuts its neighbour's, whose substrate ring then lies
+# inside it; closer, the pSD between them breaks pSD.b and pSD.l. The deck also takes
+# 10.45 to 10.64 and 10.86 to 11.7 um (Act.b between the rings fails in the gaps). The
+# replica's TRANS abuts its neighbours' the same way, 7.675 um from their centres.
+PITCH = 10.45
+REPLICA_SLOT = 4.9
 OUTPUT = "build/gds/bazra_cbcore.gds"
 
 layout = pya.Layout()
@@ -89,11 +94,12 @@ def mos(kind, w, l, ng, x, y):
             "left": x, "right": strips[-1] + 0.16}
 
 
-# device row: dummy, p n n p, replica, p n n p, dummy
+# device row: dummy, p n n p, replica, n p p n, dummy; the order is anti-symmetric
+# under x -> -x, so the buses of the two sides are mirror images of each other
 middle = (NX - 1) * STRIPE_PITCH / 2
 slots = [REPLICA_SLOT / 2 + PITCH / 2 + k * PITCH for k in range(5)]
 centres = [-s for s in reversed(slots)] + [0.0] + slots
-sides = ["gnd", "p", "n", "n", "p", "rep", "p", "n", "n", "p", "gnd"]
+sides = ["gnd", "p", "n", "n", "p", "rep", "n", "p", "p", "n", "gnd"]
 slice_of = [None, 1, 1, 2, 2, None, 3, 3, 4, 4, None]
 BALLAST_Y = -4.75 - BALLAST_L
 E_INNER = (-17.0, -11.0)
@@ -129,8 +135,10 @@ for cx, side in zip(centres, sides):
     box("Metal1", cx - 3.7, -3.3, cx + 3.7, -1.02)
     for u in (-2.75, 2.75):
         stack("Metal1", "TopMetal1", cx + u, -2.3)
+    # the left half's p devices and the right half's n devices take the inner tracks
+    inner = (side == "p") == (cx < 0)
     box("TopMetal1", cx - 3.7, -3.4, cx + 3.7, -1.2)
-    if side == "n":
+    if inner:
         topvia2(cx - 3.7, -3.4, cx + 3.7, -1.2)
     else:
         box("TopMetal1", cx - 1.5, -3.4, cx + 1.5, C_OUTER[1])
@@ -143,8 +151,8 @@ for cx, side in zip(centres, sides):
     tap = BALLAST_Y - 1.3
     box("Metal1", cx - 1.8, tap, cx + 1.8, BALLAST_Y - 0.07)
     stack("Metal1", "TopMetal1", cx, tap, columns=6, rows=2, top_columns=3)
-    track = E_INNER if side == "n" else E_OUTER
-    box("TopMetal1", cx - 1.5, track[0], cx + 1.5, tap + 0.8)
+    track = E_INNER if inner else E_OUTER
+    box("TopMetal1", cx - 1.5, track[0], cx + 1.5, max(tap + 0.8, track[1]))
     topvia2(cx - 1.5, track[0], cx + 1.5, track[1])
 
 # slices: base bridge, base resistor under line_in, base stack up to the capacitor
@@ -156,7 +164,15 @@ for mid, cx in zip(mids, cap_x):
     box("Metal1", mid - PITCH / 2 - 3.7, 1.02, mid + PITCH / 2 + 3.7, 1.26)
     box("Metal1", mid - 0.5, 1.02, mid + 0.5, RB_Y - 0.13)
     stack("Metal1", "TopMetal1", mid, 2.2)
-    box("TopMetal1", mid - 1.5, 1.25, mid + 1.5, CAP_Y + 2.0)
+    # the strip steps sideways below the capacitor where the slice's middle is not
+    # inside its top plate
+    land = min(max(mid, cx + 3.0), cx + CAP - 3.0)
+    if land == mid:
+        box("TopMetal1", mid - 1.5, 1.25, mid + 1.5, CAP_Y + 2.0)
+    else:
+        box("TopMetal1", mid - 1.5, 1.25, mid + 1.5, 12.5)
+        box("TopMetal1", min(mid, land) - 1.5, 10.0, max(mid, land) + 1.5, 12.5)
+        box("TopMetal1", land - 1.5, 10.0, land + 1.5, CAP_Y + 2.0)
     place("rppd", {"w": "4u", "l": "0.5u"}, mid - 2, RB_Y)
     box("Metal1", mid - 1.98, RB_Y + 0.63, mid + 1.98, LINE_IN[1])
     stack("Metal1", "Metal2", mid, LINE_IN[0] + 0.6, columns=6, rows=2)
@@ -166,26 +182,45 @@ box("Metal2", -75.0, LINE_IN[0], 72.0, LINE_IN[1])
 # rfgnd strap on the bottom plates
 box("Metal5", cap_x[0] - 0.6, CAP_Y + CAP, cap_x[3] + CAP + 0.6, TOP)
 
-# collector buses, fed from the centre at the top edge
-box("TopMetal2", centres[1] - 3.7, C_INNER[0], centres[-2] + 3.7, C_INNER[1])
-box("TopMetal2", centres[1] - 3.7, C_OUTER[0], centres[-2] + 3.7, C_OUTER[1])
-FEED = 4.0
+# collector buses: on the left half c_p takes the inner track and c_n the outer one, on
+# the right half the reverse. At the centre c_p steps from the inner to the outer track on
+# TopMetal2 and c_n from the outer to the inner one on TopMetal1 under it, in the same
+# shape mirrored, and each feed leaves its outer track beside the centre for the top edge.
+JOG_W = 3.0      # the step across the tracks at x = 0
+JOG_GAP = 2.1    # TopMetal2 space (TM2.b 2.0) from the step to the other side's bars
+FEED = 6.1       # c_p and e_p at x = +FEED, c_n and e_n at x = -FEED
 FEED_W = 5.0
-box("TopMetal2", -FEED - FEED_W / 2, C_OUTER[0], -FEED + FEED_W / 2, TOP)
-# the jumper stays narrow, clear of the collector bar beside it
-box("TopMetal1", FEED - 1.5, C_INNER[0], FEED + 1.5, C_OUTER[1] + 4.2)
-topvia2(FEED - 1.5, C_INNER[0], FEED + 1.5, C_INNER[1])
-box("TopMetal2", FEED - FEED_W / 2, C_OUTER[1] + 2.2, FEED + FEED_W / 2, TOP)
-topvia2(FEED - 1.5, C_OUTER[1] + 2.2, FEED + 1.5, C_OUTER[1] + 4.2)
+C_JOG = 6.5      # reach of c_n's TopMetal1 step; on the right it runs into xqn3's collector bar
+E_JOG = 8.0      # reach of e_n's TopMetal1 step; on the right it runs into xqn3's emitter tap
+ROW_L = centres[1] - 3.7
+ROW_R = centres[-2] + 3.7
 
-# emitter buses, fed from the centre at the bottom edge
-box("TopMetal2", centres[1] - 3.7, E_INNER[0], centres[-2] + 3.7, E_INNER[1])
-box("TopMetal2", centres[1] - 3.7, E_OUTER[0], centres[-2] + 3.7, E_OUTER[1])
-box("TopMetal2", -FEED - FEED_W / 2, BOTTOM, -FEED + FEED_W / 2, E_OUTER[1])
-box("TopMetal1", FEED - FEED_W / 2, E_OUTER[0] - 4.2, FEED + FEED_W / 2, E_INNER[1])
-topvia2(FEED - FEED_W / 2, E_INNER[0], FEED + FEED_W / 2, E_INNER[1])
-box("TopMetal2", FEED - FEED_W / 2, BOTTOM, FEED + FEED_W / 2, E_OUTER[0] - 2.2)
-topvia2(FEED - FEED_W / 2, E_OUTER[0] - 4.2, FEED + FEED_W / 2, E_OUTER[0] - 2.2)
+
+def buses(inner, outer, edge, reach, via_left):
+    # TopMetal2 of the side that steps on TopMetal2 (p), whole
+    box("TopMetal2", ROW_L, inner[0], JOG_W / 2, inner[1])
+    box("TopMetal2", -JOG_W / 2, min(inner[0], outer[0]), JOG_W / 2, max(inner[1], outer[1]))
+    box("TopMetal2", -JOG_W / 2, outer[0], ROW_R, outer[1])
+    box("TopMetal2", FEED - FEED_W / 2, outer[0], FEED + FEED_W / 2, edge)
+    # the other side (n): its bars on TopMetal2, its step on TopMetal1
+    box("TopMetal2", ROW_L, outer[0], -JOG_W / 2 - JOG_GAP, outer[1])
+    box("TopMetal2", JOG_W / 2 + JOG_GAP, inner[0], ROW_R, inner[1])
+    box("TopMetal2", -FEED - FEED_W / 2, outer[0], -FEED + FEED_W / 2, edge)
+    box("TopMetal1", -reach, outer[0], JOG_W / 2, outer[1])
+    box("TopMetal1", -JOG_W / 2, min(inner[0], outer[0]), JOG_W / 2, max(inner[1], outer[1]))
+    box("TopMetal1", -JOG_W / 2, inner[0], reach, inner[1])
+    topvia2(-reach, outer[0], -JOG_W / 2 - JOG_GAP, outer[1])
+    # the p side gets the mirror image of that TopMetal1 under its own bars, wherever it
+    # is not the shared crossing, so that both sides carry the same TopMetal1
+    box("TopMetal1", JOG_W / 2 + 1.7, outer[0], reach, outer[1])
+    topvia2(JOG_W / 2 + JOG_GAP, outer[0], reach, outer[1])
+    box("TopMetal1", -reach, inner[0], -JOG_W / 2 - 1.7, inner[1])
+    topvia2(*via_left)
+
+
+# the p side's TopVia2 under its inner bar stays clear of the cuts on xqp2's own bars
+buses(C_INNER, C_OUTER, TOP, C_JOG, via_left=(-C_JOG, -1.0, -JOG_W / 2 - 1.7, C_INNER[1]))
+buses(E_INNER, E_OUTER, BOTTOM, E_JOG, via_left=(-5.5, E_INNER[0], -JOG_W / 2 - 1.7, E_INNER[1]))
 
 # replica: one stripe, eight base resistors above, its ballast below
 place("npn13G2", {"Nx": 1}, 0, 0, flip=True)
@@ -208,11 +243,13 @@ box("Metal1", -4.0, REP_E - 2.2 + 0.565 + 0.13, 4.0, REP_E - 0.07)
 box("Metal1", -9.0, BOTTOM + 3.0, 9.0, REP_E - 2.2 - 0.13)
 
 # replica collector to vdd on Metal3
-box("Metal1", -4.5, -1.46, -0.9, -1.02)
-box("Metal1", -4.5, -2.6, -2.5, -1.02)
-stack("Metal1", "Metal3", -3.5, -2.0)
-box("Metal3", -4.05, -2.5, -2.95, 0.8)
+# (kept inside the slot, clear of the neighbour's collector apron)
+box("Metal1", -2.75, -1.46, -0.9, -1.02)
+box("Metal1", -2.75, -2.75, -1.45, -1.02)
+stack("Metal1", "Metal3", -2.1, -2.1, columns=2, rows=2)
+box("Metal3", -2.6, -2.6, -1.6, 0.8)
 box("Metal3", -83.9, -1.0, -2.95, 0.8)
+box("Metal3", -2.95, -1.0, -1.6, 0.8)
 
 # gnd rail and its substrate tie along the bottom edge
 place("ptap1", {"w": "250u", "l": "1u"}, -168.0, BOTTOM + 1.5)
@@ -372,10 +409,10 @@ box("Metal1", mp3c["right"] - 0.5, P4 - 0.9, -82.0, P4 - 0.5)
 stack("Metal1", "Metal3", -83.0, P4 - 0.7, rows=1)
 
 # ports
-label("e_p", "TopMetal2", -FEED, BOTTOM + 1.0)
-label("e_n", "TopMetal2", FEED, BOTTOM + 1.0)
-label("c_p", "TopMetal2", -FEED, TOP - 1.0)
-label("c_n", "TopMetal2", FEED, TOP - 1.0)
+label("e_p", "TopMetal2", FEED, BOTTOM + 1.0)
+label("e_n", "TopMetal2", -FEED, BOTTOM + 1.0)
+label("c_p", "TopMetal2", FEED, TOP - 1.0)
+label("c_n", "TopMetal2", -FEED, TOP - 1.0)
 label("rfgnd", "Metal5", 0.0, TOP - 4.0)
 label("gnd", "Metal1", 0.0, BOTTOM + 2.0)
 label("vdd", "Metal3", -40.0, 0.0)
@@ -384,7 +421,7 @@ label("line_out", "Metal3", -128.0, 0.0)
 label("line_in", "Metal2", -40.0, 18.0)
 
 # inner nets that the benches probe
-names = ["", "ep1", "en1", "en2", "ep2", "rep_d", "ep3", "en3", "en4", "ep4", ""]
+names = ["", "ep1", "en1", "en2", "ep2", "rep_d", "en3", "ep3", "ep4", "en4", ""]
 for cx, name in zip(centres, names):
     if name:
         label(name, "Metal2", cx, -3.5)
