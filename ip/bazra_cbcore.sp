@@ -50,22 +50,22 @@ xrd rep_d rep_e gnd rsil w=2.5u l=6.5u ; a device ballast at a quarter of its wi
 xre rep_e gnd gnd rppd w=20u l={(rsec-3.5)*20.006u/260} ; 16 secondary halves, 10.9 ohm; the two heads add 3.5 ohm
 
 * reference
-xmn0 i_cb i_cb gnd gnd sg13_hv_nmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; i_cb pin below 0.9 v at -40 c
-xmn1 pbias i_cb gnd gnd sg13_hv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; half of i_cb
-xmp0 pbias pbias vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u ; one 50 ua unit
-xmp1 vref pbias vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
+xmn0 i_cb i_cb gnd gnd sg13_hv_nmos w=80u l=2u ng=8 as=27.2p ad=15.2p ps=165.44u pd=83.04u ; i_cb pin below 0.9 v at -40 c
+xmn1 pbias i_cb gnd gnd sg13_hv_nmos w=40u l=2u ng=4 as=13.6p ad=7.6p ps=82.72u pd=41.52u ; half of i_cb
+xmp0 pbias pbias vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u ; one 50 ua unit
+xmp1 vref pbias vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 xrref vref gnd gnd rppd w=10u l={(17.9*rsec-7)*10.006u/260} ; 17.9 rsec sets 0.875 ma in the replica whatever rhalf and the rppd sheet
 
 * error amplifier
 xrs rep_e sense gnd rppd w=0.5u l=19.4u ; 10 kohm, loop-gain hook and rf filter
-xmp2 tail pbias vdd vdd sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; two units
-xmpa fold sense tail vdd sg13_hv_pmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u ; bulk on vdd lifts the sources so the drains stay saturated
-xmpb drive vref tail vdd sg13_hv_pmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
-xmna fold fold gnd gnd sg13_hv_nmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u ; gate close to the drive level
-xmnb drive fold gnd gnd sg13_hv_nmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+xmp2 tail pbias vdd vdd sg13_hv_pmos w=40u l=2u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u ; two units
+xmpa fold sense tail vdd sg13_hv_pmos w=160u l=2u ng=16 as=54.4p ad=30.4p ps=330.88u pd=166.08u ; bulk on vdd lifts the sources so the drains stay saturated
+xmpb drive vref tail vdd sg13_hv_pmos w=160u l=2u ng=16 as=54.4p ad=30.4p ps=330.88u pd=166.08u
+xmna fold fold gnd gnd sg13_hv_nmos w=160u l=2u ng=16 as=54.4p ad=30.4p ps=330.88u pd=166.08u ; gate close to the drive level
+xmnb drive fold gnd gnd sg13_hv_nmos w=160u l=2u ng=16 as=54.4p ad=30.4p ps=330.88u pd=166.08u
 
 * line driver
-xmp3 line_out pbias vdd vdd sg13_hv_pmos w=990u l=2u ng=99 as=195.6p ad=189.6p ps=1079.1u pd=1037.9u ; 49.5 units in rows of 22, 44 and 33 fingers; feeds the shunt and leaves xmn2 enough current for loop gain at ss 1.8 v 125 c with the 5.4 ohm ballasts
+xmp3 line_out pbias vdd vdd sg13_hv_pmos w=990u l=2u ng=99 as=195.6p ad=189.6p ps=1079.12u pd=1037.92u ; 49.5 units in rows of 22, 44 and 33 fingers; feeds the shunt and leaves xmn2 enough current for loop gain at ss 1.8 v 125 c with the 5.4 ohm ballasts
 xmn2 line_out drive gnd gnd sg13_hv_nmos w=400u l=0.5u ng=40 as=79p ad=76p ps=435.8u pd=415.2u ; sinks 3.5 ma at ss 125 c under 1 v of gate
 xcc drive line_out cap_cmim w=25.8u l=25.8u ; 1 pf miller
 xmc drive i_cb line_out gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; start-up clamp, off once the line is above about 0.2 v

@@ -241,37 +241,73 @@ box("Metal1", SX - 2.48, BOTTOM + 3.0, SX + 2.48, SHUNT_Y - 0.13)
 X0 = -160.0
 N1, N2, P1, P2, P3, P4 = -28.0, -12.0, 6.0, 22.0, 38.0, 54.0
 X3, X4 = -182.0, -165.0
+XL, XP = -178.0, -168.0
+UNIT, UNIT_P = 5.6, 3.4
+PAIR = "ABBAABBAABBAABBA"
+FOLD_X, DRIVE_X = -87.3, -85.6
+
+
+def interleave(kind, ng, order, x, y, pitch):
+    units = []
+    for k, letter in enumerate(order):
+        unit = mos(kind, "%du" % (10 * ng), "2u", ng, x + k * pitch, y)
+        unit["letter"] = letter
+        unit["strip"] = unit["left"] + 2.53
+        units.append(unit)
+    return units
+
+
+def riser(unit, top):
+    box("Metal2", unit["strip"] - 0.11, unit["drain"], unit["strip"] + 0.11, top)
+
+
+def diode(unit):
+    riser(unit, unit["gate"])
+    stack("Metal1", "Metal2", unit["strip"], unit["gate"], columns=1, rows=1)
+
+
+def drains(units, letter, y, layer="Metal2"):
+    # riser from each unit of one device to its bus, a via where the bus is not on Metal2
+    chosen = [u for u in units if u["letter"] == letter]
+    for unit in chosen:
+        riser(unit, y)
+        if layer != "Metal2":
+            stack("Metal2", layer, unit["strip"], y, columns=1, rows=1)
+    return min(u["strip"] for u in chosen) - 0.2, max(u["strip"] for u in chosen) + 0.2
+
+
 mn2 = mos("nmosHV", "400u", "0.5u", 40, X0, N1)
 mc = mos("nmosHV", "2u", "0.5u", 1, -121.0, N1 + 8.0)
-mn1 = mos("nmosHV", "40u", "2u", 4, -117.0, N1)
-mn0 = mos("nmosHV", "80u", "2u", 8, -106.0, N1)
-mnb = mos("nmosHV", "160u", "2u", 16, X0, N2)
-mna = mos("nmosHV", "160u", "2u", 16, -120.0, N2)
-mpb = mos("pmosHV", "160u", "2u", 16, X0, P1)
-mpa = mos("pmosHV", "160u", "2u", 16, -120.0, P1)
-mp0 = mos("pmosHV", "20u", "2u", 2, X0, P2)
-mp1 = mos("pmosHV", "20u", "2u", 2, -154.0, P2)
-mp2 = mos("pmosHV", "40u", "2u", 4, -148.0, P2)
+mirror = interleave("nmosHV", 2, "ABAABA", -117.0, N1, UNIT)
+load = interleave("nmosHV", 2, PAIR, XL, N2, UNIT)
+pair = interleave("pmosHV", 2, PAIR, XL, P1, UNIT)
+source = interleave("pmosHV", 1, "CCBAABCC", XP, P2, UNIT_P)
 mp3 = mos("pmosHV", "220u", "2u", 22, -137.0, P2)
 mp3b = mos("pmosHV", "440u", "2u", 44, X3, P3)
 mp3c = mos("pmosHV", "330u", "2u", 33, X4, P4)
 
-# shared bars
-box("Metal1", mc["right"] - 0.5, mn1["gate"] - 0.16, mn1["left"] + 0.5, mn1["gate"] + 0.16)
-box("Metal1", mn1["right"] - 0.5, mn1["gate"] - 0.16, mn0["left"] + 0.5, mn1["gate"] + 0.16)
-box("Metal1", mn2["left"], N1 - 0.9, mn0["right"], N1 - 0.5)
-box("Metal1", X0, N2 - 0.9, mna["right"], N2 - 0.5)
-box("Metal1", mnb["right"] - 0.5, mnb["gate"] - 0.16, mna["left"] + 0.5, mnb["gate"] + 0.16)
-box("Metal1", X0, P1 - 0.9, mpa["right"], P1 - 0.5)
-box("Metal1", X0, P2 - 0.9, -82.0, P2 - 0.5)
-for a, b in ((mp0, mp1), (mp1, mp2), (mp2, mp3)):
-    box("Metal1", a["right"] - 0.5, a["gate"] - 0.16, b["left"] + 0.5, a["gate"] + 0.16)
+# gate and source bars
+box("Metal1", mc["right"] - 0.5, mn2["gate"] - 0.16, mirror[-1]["left"] + 4.5, mn2["gate"] + 0.16)
+box("Metal1", mn2["left"], N1 - 0.9, mirror[-1]["right"], N1 - 0.5)
+box("Metal1", XL + 0.3, load[0]["gate"] - 0.16, FOLD_X + 0.3, load[0]["gate"] + 0.16)
+box("Metal1", -183.0, N2 - 0.9, load[-1]["right"], N2 - 0.5)
+box("Metal1", XL, P1 - 0.9, pair[-1]["right"], P1 - 0.5)
+box("Metal1", XP + 0.3, mp3["gate"] - 0.16, mp3["left"] + 0.5, mp3["gate"] + 0.16)
+box("Metal1", XP, P2 - 0.9, -82.0, P2 - 0.5)
+for a, b in zip(pair, pair[1:]):
+    if a["letter"] == b["letter"]:
+        box("Metal1", a["left"] + 4.5, a["gate"] - 0.16, b["left"] + 0.5, a["gate"] + 0.16)
 
 # substrate ties, thick oxide and the PMOS well
-for row, last, side, end in ((N1, mn0, 0.27, 0.52), (N2, mna, 0.27, 0.52), (P1, mpa, 0.62, 0.62), (P2, mp3, 0.62, 0.62)):
-    box("ThickGateOx", X0 - side, row - end, last["right"] + side, row + 10.0 + end)
-box("NWell", X0 - 1.0, P1 - 1.4, -80.5, P2 + 11.4)
-place("ntap1", {"w": "78u", "l": "1u"}, X0 + 1.0, P2 - 3.5)
+for row, left, right, side, end in ((N1, X0, mirror[-1]["right"], 0.27, 0.52),
+                                    (N2, XL, load[-1]["right"], 0.27, 0.52),
+                                    (P1, XL, pair[-1]["right"], 0.62, 0.62),
+                                    (P2, XP, mp3["right"], 0.62, 0.62)):
+    box("ThickGateOx", left - side, row - end, right + side, row + 10.0 + end)
+box("NWell", XL - 1.0, P1 - 1.4, -80.5, P2 + 11.4)
+# one pSD box over the input pair, whose units sit closer than the pSD spacing
+top.shapes(layout.layer(14, 0)).insert(pya.DBox(XL - 0.18, P1 - 0.4, pair[-1]["left"] + 5.24, P1 + 10.4))
+place("ntap1", {"w": "94u", "l": "1u"}, XL + 1.0, P2 - 3.5)
 for x in (-150.0, -120.0, -90.0):
     box("Metal1", x, P2 - 3.4, x + 1.0, P2 - 0.5)
 
@@ -283,49 +319,64 @@ for row, device, left, tap in ((P3, mp3b, X3, 100), (P4, mp3c, X4, 70)):
     for x in (left + 12.0, left + 42.0, left + 82.0):
         if x + 1.0 < device["right"]:
             box("Metal1", x, row - 3.4, x + 1.0, row - 0.5)
-place("ptap1", {"w": "80u", "l": "1u"}, -167.0, N2 - 3.6)
-place("ptap1", {"w": "80u", "l": "1u"}, -167.0, 1.0)
+place("ptap1", {"w": "90u", "l": "1u"}, XL, N2 - 3.6)
+place("ptap1", {"w": "90u", "l": "1u"}, XL, 1.0)
 for x in (-150.0, -120.0, -90.0):
     box("Metal1", x, N2 - 2.7, x + 1.0, N2 - 0.5)
 for x in (-150.0, -125.0, -95.0):
     box("Metal1", x, BOTTOM + 3.0, x + 1.0, N1 - 0.5)
-box("Metal1", -167.0, BOTTOM + 1.3, -165.0, 2.0)
 
-# diodes
-stack("Metal1", "Metal2", -100.0, mn0["gate"], columns=3, rows=1)
-box("Metal2", -100.5, mn0["drain"], -99.5, mn0["gate"])
-stack("Metal1", "Metal2", -90.0, mna["gate"], columns=3, rows=1)
-box("Metal2", -90.5, mna["drain"], -89.5, mna["gate"])
-stack("Metal1", "Metal2", -157.0, mp0["gate"], columns=3, rows=1)
-box("Metal2", -157.5, mp0["drain"], -156.5, mp0["gate"])
+# gnd spine left of the rows, down to the rail
+box("Metal1", -183.0, BOTTOM + 1.3, -168.0, BOTTOM + 3.0)
+box("Metal1", -183.0, BOTTOM + 1.3, -181.8, 1.97)
+box("Metal1", -183.0, N2 - 3.57, XL + 0.5, N2 - 2.63)
+box("Metal1", -183.0, 1.03, XL + 0.5, 1.97)
 
-# pbias
-stack("Metal2", "Metal3", -112.0, mn1["drain"])
-stack("Metal1", "Metal3", -112.0, mp3["gate"], rows=1)
-box("Metal3", -112.5, mn1["drain"], -111.5, mp3c["gate"])
+# reference mirror, A B A A B A
+for unit in mirror:
+    if unit["letter"] == "A":
+        diode(unit)
+left, right = drains(mirror, "B", N1 + 11.2)
+box("Metal2", -112.5, N1 + 10.9, right, N1 + 11.5)
+
+# pbias up to the PMOS rows
+stack("Metal2", "Metal3", -112.0, N1 + 11.2, columns=2, rows=1)
+box("Metal3", -112.5, N1 + 11.2, -111.5, 3.0)
+stack("Metal3", "Metal5", -112.0, 2.6)
+box("Metal5", -112.5, 2.6, -111.5, mp3["gate"])
+stack("Metal1", "Metal5", -112.0, mp3["gate"], rows=1)
+box("Metal3", -112.5, mp3["gate"], -111.5, mp3c["gate"])
 stack("Metal1", "Metal3", -112.0, mp3b["gate"], rows=1)
 stack("Metal1", "Metal3", -112.0, mp3c["gate"], rows=1)
 
-# vref, to the resistor at the far left
-stack("Metal2", "Metal4", -151.5, mp1["drain"])
-box("Metal4", -152.0, P2 - 3.0, -151.0, mp1["drain"])
-box("Metal4", -175.0, P2 - 3.5, -151.0, P2 - 2.5)
-stack("Metal1", "Metal4", -155.0, mpb["gate"], rows=1)
-box("Metal4", -155.5, mpb["gate"], -154.5, P2 - 3.0)
-place("rppd", {"w": "10u", "l": "7.215u"}, -180.0, N2)
-stack("Metal1", "Metal4", -175.0, N2 + 7.215 + 0.6)
-box("Metal4", -175.5, N2 + 7.8, -174.5, P2 - 2.5)
-box("Metal1", -179.98, N2 - 0.13, -165.0, N2 - 1.0)
+# pbias mirror, C C B A A B C C
+for unit in source:
+    if unit["letter"] == "A":
+        diode(unit)
+left, right = drains(source, "B", P2 + 11.2, "Metal3")
+box("Metal3", left, P2 + 10.9, right, P2 + 11.5)
+left, right = drains(source, "C", P2 + 12.1)
+box("Metal2", left, P2 + 11.8, right, P2 + 12.4)
+
+# vref, down to the input pair's gates and the resistor left of xmn2
+RREF_Y = -27.0
+stack("Metal3", "Metal4", -155.0, P2 + 11.2, columns=1, rows=1)
+box("Metal4", -155.3, P1 + 12.9, -154.7, P2 + 11.2)
+box("Metal4", -175.3, P1 + 12.6, pair[-1]["right"], P1 + 13.2)
+place("rppd", {"w": "10u", "l": "7.215u"}, -176.0, RREF_Y)
+stack("Metal1", "Metal4", -175.0, RREF_Y + 7.495, rows=1)
+box("Metal4", -175.3, RREF_Y + 7.495, -174.7, P1 + 13.2)
+box("Metal1", -181.8, RREF_Y - 0.43, -166.02, RREF_Y - 0.13)
 
 # tail
-stack("Metal2", "Metal3", -143.0, mp2["drain"])
-stack("Metal1", "Metal3", -143.0, mpa["source"], rows=1)
-box("Metal3", -143.5, mpa["source"], -142.5, mp2["drain"])
+stack("Metal1", "Metal5", -150.0, P1 - 0.7, rows=1)
+box("Metal5", -150.5, P1 - 0.7, -149.5, P2 + 12.1)
+stack("Metal2", "Metal5", -150.0, P2 + 12.1, rows=1)
 
 # sense, through the 10 kohm resistor from the replica emitter
 place("rppd", {"w": "0.5u", "l": "19.4u"}, -76.25, -6.0)
-box("Metal1", mpa["right"] - 0.5, mpa["gate"] - 0.16, -75.77, mpa["gate"] + 0.16)
-box("Metal1", -76.23, 13.53, -75.77, mpa["gate"] + 0.16)
+box("Metal1", pair[0]["left"] + 1.04, P1 + 11.0, -75.77, P1 + 11.5)
+box("Metal1", -76.23, 13.53, -75.77, P1 + 11.5)
 stack("Metal1", "Metal2", -76.0, -6.9, columns=1, rows=2)
 box("Metal1", -76.23, -7.4, -75.77, -6.13)
 box("Metal2", -76.5, REP_E - 0.8, -75.5, -6.9)
@@ -333,16 +384,37 @@ box("Metal2", -76.5, REP_E - 0.8, -3.0, REP_E + 0.2)
 stack("Metal1", "Metal2", -3.0, REP_E - 0.3, columns=2, rows=2)
 box("Metal1", -3.6, REP_E - 0.9, -2.4, REP_E - 0.07)
 
-# fold
-stack("Metal2", "Metal3", -100.0, mpa["drain"])
-stack("Metal1", "Metal3", -100.0, mna["gate"], rows=1)
-box("Metal3", -100.5, mna["gate"], -99.5, mpa["drain"])
+# input pair, gates on sense and vref
+for k, unit in enumerate(pair):
+    if k and pair[k - 1]["letter"] == unit["letter"]:
+        continue
+    x = unit["left"] + 1.34
+    if unit["letter"] == "A":
+        box("Metal1", x - 0.3, unit["gate"], x + 0.3, P1 + 11.5)
+    else:
+        stack("Metal1", "Metal4", x, unit["gate"], rows=1)
+        box("Metal4", x - 0.3, unit["gate"], x + 0.3, P1 + 13.2)
+
+# fold, from the input pair to the load's gates
+left, right = drains(pair, "A", P1 + 11.2, "Metal3")
+box("Metal3", left, P1 + 10.9, FOLD_X + 0.3, P1 + 11.5)
+for unit in load:
+    if unit["letter"] == "A":
+        diode(unit)
+box("Metal3", FOLD_X - 0.3, load[0]["gate"], FOLD_X + 0.3, P1 + 11.2)
+stack("Metal1", "Metal3", FOLD_X, load[0]["gate"], rows=1)
 
 # drive, with the Miller capacitor over the NMOS rows
-stack("Metal2", "Metal3", -140.0, mpb["drain"])
-stack("Metal2", "Metal3", -140.0, mnb["drain"])
+left, right = drains(pair, "B", P1 + 12.1)
+box("Metal2", left, P1 + 11.8, DRIVE_X + 0.3, P1 + 12.4)
+stack("Metal2", "Metal4", DRIVE_X, P1 + 12.1, rows=1)
+box("Metal4", DRIVE_X - 0.3, N2 + 11.2, DRIVE_X + 0.3, P1 + 12.1)
+stack("Metal2", "Metal4", DRIVE_X, N2 + 11.2, rows=1)
+left, right = drains(load, "B", N2 + 11.2)
+box("Metal2", left, N2 + 10.9, DRIVE_X + 0.3, N2 + 11.5)
+stack("Metal2", "Metal3", -140.0, N2 + 11.2, columns=2, rows=1)
 stack("Metal1", "Metal4", -140.0, mn2["gate"], rows=1)
-box("Metal3", -140.5, mn2["gate"], -139.5, mpb["drain"])
+box("Metal3", -140.5, mn2["gate"], -139.5, 0.3)
 stack("Metal2", "Metal4", -119.97, mc["drain"], columns=1, rows=3)
 box("Metal4", -140.0, mn2["gate"] - 0.5, -119.47, mn2["gate"] + 0.5)
 box("Metal4", -120.47, mc["drain"], -119.47, mn2["gate"] + 0.5)
@@ -353,12 +425,12 @@ stack("Metal3", "Metal4", -140.0, -10.0)
 box("Metal4", -155.5, -10.5, -140.0, -9.5)
 
 # line_out
-stack("Metal2", "Metal3", -128.0, mp3["drain"])
 stack("Metal2", "Metal3", -128.0, mn2["drain"])
-box("Metal3", -128.5, mn2["drain"] - 2.0, -127.5, mp3c["drain"])
-stack("Metal2", "Metal3", -128.0, mp3b["drain"])
-stack("Metal2", "Metal3", -128.0, mp3c["drain"])
+box("Metal3", -128.5, mn2["drain"] - 2.0, -127.5, 1.5)
 stack("Metal3", "Metal5", -128.0, -15.0)
+box("Metal5", -128.5, -15.0, -127.5, mp3c["drain"])
+for device in (mp3, mp3b, mp3c):
+    stack("Metal2", "Metal5", -128.0, device["drain"])
 box("Metal1", mc["left"], N1 + 8.0 - 0.9, -118.5, N1 + 8.0 - 0.5)
 stack("Metal1", "Metal4", -119.0, N1 + 8.0 - 1.2)
 box("Metal4", -128.5, N1 + 6.3, -119.0, N1 + 7.3)
@@ -379,7 +451,7 @@ label("c_n", "TopMetal2", FEED, TOP - 1.0)
 label("rfgnd", "Metal5", 0.0, TOP - 4.0)
 label("gnd", "Metal1", 0.0, BOTTOM + 2.0)
 label("vdd", "Metal3", -40.0, 0.0)
-label("i_cb", "Metal1", -100.0, mn0["gate"])
+label("i_cb", "Metal1", -100.0, mirror[0]["gate"])
 label("line_out", "Metal3", -128.0, 0.0)
 label("line_in", "Metal2", -40.0, 18.0)
 
@@ -393,11 +465,11 @@ for k, mid in enumerate(mids):
 label("rep_b", "Metal1", 0.0, 3.0)
 label("rep_e", "Metal2", -40.0, REP_E - 0.3)
 label("shunt_e", "Metal2", SX + 0.2, SY - 4.0)
-label("sense", "Metal1", -79.0, mpa["gate"])
+label("sense", "Metal1", -79.0, P1 + 11.25)
 label("pbias", "Metal3", -112.0, 0.0)
 label("vref", "Metal4", -165.0, P2 - 3.0)
-label("tail", "Metal3", -143.0, 10.0)
-label("fold", "Metal3", -100.0, 5.0)
+label("tail", "Metal5", -150.0, 10.0)
+label("fold", "Metal3", FOLD_X, 5.0)
 label("drive", "Metal3", -140.0, 0.0)
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
