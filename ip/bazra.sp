@@ -26,11 +26,11 @@ xw_d p_i gnd cparasitic c=8f
 xibal p_i vdd s_p s_n gnd bazra_ibal
 
 * secondary to cb emitters, 40 um a side and the drawn emitter buses
-* a bus fed at its centre counts its feed and, weighted by current, about 12 um (e_p)
-* or 15 um (e_n) of track at 0.6 ph/um; the e_n feed jumps the e_p bus, 28 um against 10 um
-lw_sp s_p e_p 37p
+* each drawn bus is fed beside the row's centre and counts its 13 um feed and, weighted
+* by current, 14 um of track and taps at 0.6 ph/um; the two buses are mirror images
+lw_sp s_p e_p 40p
 xw_sp e_p gnd cparasitic c=4f
-lw_sn s_n e_n 50p
+lw_sn s_n e_n 40p
 xw_sn e_n gnd cparasitic c=4f
 
 * common-base core
@@ -42,10 +42,10 @@ xcb e_p e_n c_p c_n vdd gnd rfgnd i_cb line_out line_in bazra_cbcore
 lrf rfgnd gnd {lrfgnd}
 
 * collectors to output balun, 40 um a side and the drawn collector buses
-* feeds of 47 um (c_p) and 60 um (c_n) cross the base capacitor row
-lw_cp c_p p_o 59p
+* each feed crosses the base capacitor row, 49 um, with 13 um of track and taps
+lw_cp c_p p_o 61p
 xw_cp p_o gnd cparasitic c=4f
-lw_cn c_n n_o 69p
+lw_cn c_n n_o 61p
 xw_cn n_o gnd cparasitic c=4f
 
 * output balun

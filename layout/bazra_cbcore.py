@@ -10,7 +10,7 @@ REPLICA_BALLAST_W = 2.44
 STRIPE_PITCH = 1.85
 # neighbouring devices share one edge of their 0.5 um substrate rings, so no p+ lies
 # inside a neighbour's TRANS marker. The deck takes pitches down to 10.45 um, where each
-# ring sits inside the next device's TRANS, a geometry the kit's own cells never show.
+# ring sits inside the next device's TRANS, which the PCell alone never draws.
 PITCH = 11.35
 REPLICA_SLOT = 5.8
 OUTPUT = "build/gds/bazra_cbcore.gds"
