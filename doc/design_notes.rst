@@ -684,13 +684,52 @@ LVS match (``signoff run signoff/cbcore.toml --only drc,lvs``) through these fai
 - A 3 by 3 via stack on a MOS gate bar reaches the source and drain strips with its
   Metal1 pad, so gate and source bars take one-row stacks only.
 
-The device row came out 132 um long at a 12.1 um pitch, because the Nx = 4 PCell is
-12.25 um wide, against the planned 100 um. The p side takes the outer track of both bus
-pairs, so its taps are longer, and each feed sits 4 um off the row's centre because the
-inner bus's feed jumps the outer one. The extraction shows this as 47.4 fF on ``c_p``
-against 42.5 fF on ``c_n``, and 33.2 fF on ``e_p`` against 31.9 fF on ``e_n``. The
-mirror pairs of the bias loop are placed side by side with shared bars, not
-interdigitated.
+The first drawing put the device row at a 12.1 um pitch, 132 um long, with the order
+p n n p p n n p. The p side took the outer track of both bus pairs and each feed sat
+4 um off the row's centre, because the inner bus's feed jumped the outer one. The
+extraction showed 47.4 fF on ``c_p`` against 42.5 fF on ``c_n``. The mirror pairs of
+the bias loop sat side by side with shared bars.
+
+The row was then redrawn. The Nx = 4 PCell is 12.25 um wide because of its own 0.5 um
+p+ substrate ring, and neighbouring devices now share one edge of that ring, which sets
+an 11.35 um pitch and a 5.8 um replica slot. The row is 119.3 um long (ten pitches and
+the slot), against the planned 100 um, which would need a pitch near 9.5 um. The kit's
+DRC deck takes pitches down to 10.45 um (109.4 um), where the two devices' TRANS markers
+abut and each substrate ring lies inside its neighbour's TRANS. Below that, the pSD
+between them breaks pSD.b and pSD.l, and between 10.7 and 10.84 um and at 11.9 um the
+rings break Act.b. The shared-edge pitch was kept, because the PCell alone never draws
+p+ inside TRANS. The ballast rsil had to narrow from 10 um to 9.76 um (EXTB.b between
+neighbours at the shortest pitch), with its length cut to 6.31 um to keep 5.44 ohm at
+tt, and the replica's quarter-width ballast became 2.44 um.
+
+The order is now p n n p, replica, n p p n. It is anti-symmetric about the centre, so
+each side's centroid is the row's centre and the two sides' second moments are equal.
+On the left half the p buses take the inner tracks and on the right half the n buses
+do. At the centre the p buses step across on TopMetal2 and the n buses on TopMetal1
+under them, and each feed leaves its outer track 6.1 um from the centre, so the two
+sides are mirror images apart from that crossing. The extraction reads 44.5 fF on
+``c_p`` against 45.1 fF on ``c_n``, 30.9 fF on ``e_p`` against 31.7 fF on ``e_n`` and
+71.4 fF on ``rfgnd``. Most of the emitter difference is ``rep_e``, whose Metal1 runs
+under the ``e_n`` step.
+
+The bias loop's matched MOS are interdigitated as unit PCells in one row each: the
+reference mirror (``xmn0`` and ``xmn1``, two-finger units A B A A B A), the pbias mirror
+(``xmp0``, ``xmp1`` and ``xmp2``, one-finger units C C B A A B C C with the diode at the
+centre), and the error amplifier's input pair and load (two-finger units A B B A over
+sixteen units). Each unit has its own end strips, so the junction areas and perimeters
+of these devices grew, and the schematic carries the merged extraction's values. The
+redraw met these failures:
+
+- At a 5.6 um pitch the input pair's units left 0.18 um between their pSD edges (pSD.b).
+  One pSD box now covers the row.
+- One- and two-cut via stacks left pads of 0.058 and 0.14 um2 on Metal2 to Metal4 (M2.d,
+  M3.d, M4.d). Those stacks are three cuts wide.
+- The reference resistor at the far left widened the core from 268 um to 281 um. It now
+  sits left of ``xmn2``.
+- A 10 um ballast at the 10.45 um pitch broke EXTB.b, hence the narrower ballast above.
+
+On the redrawn core at tt the pair current reads 1.92% above 32 times its replica
+(``signoff sim signoff/cbcore.toml cbcore --corner tt``), against 2.38% before.
 
 Bus inductance of the drawn core
 --------------------------------

@@ -4,7 +4,7 @@
 xrb1 line_in base1 gnd rppd w=4u l=0.5u ; 50 ohm, symmetry only
 xqp1 c_p base1 ep1 gnd npn13G2 Nx=4 ; 0.875 ma a stripe at 27 c
 xqn1 c_n base1 en1 gnd npn13G2 Nx=4
-xrep1 ep1 e_p gnd rsil w=9.76u l=6.31u ; 5.44 ohm with its heads (9.76 um wide to fit the 10.45 um row pitch), above the 2.5 ohm that the plan's electrothermal loop gain of
+xrep1 ep1 e_p gnd rsil w=9.76u l=6.31u ; 5.44 ohm with its heads, above the 2.5 ohm that an electrothermal loop gain of
 * 0.35 at 125 c asks for; it keeps the hottest sample's junction under 60 k at the first peak under drive, near 21 ns
 xren1 en1 e_n gnd rsil w=9.76u l=6.31u
 xcb1 base1 rfgnd cap_cmim w=31.5u l=31.5u ; 1.5 pf, resonates with 20 ph near 29 ghz
