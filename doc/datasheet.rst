@@ -185,7 +185,7 @@ Drawn core
 
    The drawn layout of ``bazra_cbcore`` (the CB pair slices with their ballast
    resistors, the base capacitors and the CB bias loop), from the layout script of
-   commit 184f85b, plotted by ``make plot``. It is the drawn layout, not a simulation.
+   commit 4000f84, plotted by ``make plot``. It is the drawn layout, not a simulation.
 
 The core is drawn from the kit's PCells, and its own sign-off configuration holds it to
 zero DRC errors and an LVS match. Every other block is a schematic, and every coil and balun is a lumped

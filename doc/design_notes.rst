@@ -728,8 +728,12 @@ redraw met these failures:
   sits left of ``xmn2``.
 - A 10 um ballast at the 10.45 um pitch broke EXTB.b, hence the narrower ballast above.
 
-On the redrawn core at tt the pair current reads 1.92% above 32 times its replica
-(``signoff sim signoff/cbcore.toml cbcore --corner tt``), against 2.38% before.
+On the redrawn core the pair current reads 1.92% (tt), 2.90% (ss_cold) and 2.46%
+(ff_cold) above 32 times its replica, against 2.38% at tt before (whole run of
+``signoff/cbcore.toml`` on commit 4000f84). In the whole run of ``signoff/bazra.toml``
+on the same commit every row was met, the junction rise read 30.6 to 46.0 K over the
+20 samples (32.5 to 53.8 K before), and the stretch imbalance row read -11.9 to +14.4%
+(-11.3 to +12.4% before).
 
 Bus inductance of the drawn core
 --------------------------------
@@ -741,6 +745,13 @@ counts its feed and its track weighted by the current that each part carries. Th
 ``rfgnd`` strap, so ``lw_sp``, ``lw_sn``, ``lw_cp`` and ``lw_cn`` went from 24 pH to 37,
 50, 59 and 69 pH, and ``lrfgnd`` from 5 to 12 pH. The n side is longer because its feeds
 jump the p side's buses.
+
+The redrawn core's buses are mirror images fed 6.1 um from the centre. Each emitter
+bus counts a 13 um feed and about 14 um of track and taps, 16 pH, and each collector
+bus a 49 um feed and about 13 um, 37 pH, so ``lw_sp`` and ``lw_sn`` are both 40 pH and
+``lw_cp`` and ``lw_cn`` both 61 pH. With them the gain peak stayed at 24 GHz, with
+18.5 dB at tt (``sp_hi`` at tt, extracted core of commit 4000f84), so the baluns'
+tuning was not changed. The rest of this section gives the first drawing.
 
 With the extracted core and these inductances the high-range gain peak moved from
 24 GHz to 23 GHz, and S21 at 24 GHz read 17.9 dB at tt (``signoff sim

@@ -182,8 +182,11 @@ Findings
      - likely miss
      - Bus lengths read from the drawn core, their inductance in the top level, then the
        balun tuning re-centred.
-     - The drawn row is 132 um long. ``lw_sp``, ``lw_sn``, ``lw_cp``, ``lw_cn`` and
-       ``lrfgnd`` are 37, 50, 59, 69 and 12 pH (design notes). ``review/base_return.sp``
+     - The first drawn row was 132 um long, with ``lw_sp``, ``lw_sn``, ``lw_cp``,
+       ``lw_cn`` and ``lrfgnd`` at 37, 50, 59, 69 and 12 pH (design notes). The redrawn
+       row is 119 um long with mirrored buses, 40, 40, 61, 61 and 12 pH, and its whole
+       run on commit 4000f84 read ``pout_hi`` at least 10.7 dBm (ss_cold); the review
+       run below was not repeated on it. ``review/base_return.sp``
        at ff_cold with the new returns: ``k_min`` 379 and S21 19.5 dB, and 213, 144 and
        54 with 0, 50 and 100 pH on each return. Whole run on the extracted core:
        ``pout_hi`` at least 10.8 dBm (ss_cold).

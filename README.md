@@ -26,7 +26,7 @@ rather than collector-emitter breakdown.
 ## Results
 
 The figures come from the whole sign-off run `signoff run signoff/bazra.toml` of
-2026-12-23 on commit 184f85b. In it `bazra_cbcore` is the netlist extracted from the
+2026-12-23 on commit 4000f84. In it `bazra_cbcore` is the netlist extracted from the
 drawn core (capacitance only, with each MOS's fingers combined), the other blocks are
 their schematics, and the model rows come from the behavioural model fitted in the same
 run. Corners are tt (2.0 V, 27 C), ss_cold (1.8 V, -40 C), ss_hot (1.8 V, 125 C) and
@@ -35,40 +35,40 @@ and highest value of every row.
 
 | figure | limit | tt | worst |
 |---|---|---|---|
-| S21 at 24 GHz, high range | at least 12 dB | 18.8 dB | 15.4 dB (ss_hot) |
-| S21 at 24 GHz, low range | at least 8 dB | 16.9 dB | 13.7 dB (ss_hot) |
-| output power, -2 dBm in, high range | at least 8 dBm | 13.6 dBm | 10.6 dBm (ss_hot) |
-| output power over 20 mismatch samples, tt | at least 8 dBm | 13.1 to 14.2 dBm | |
-| S21 spread, -40 to 125 C | at most 3 dB | 0.87 dB | 1.29 dB (ss_cold) |
-| Rollett K, 1 to 60 GHz, lowest of both ranges | above 1 | 282 | 149 (ss_hot) |
-| B1, 1 to 60 GHz, lowest of both ranges | above 0 | 0.194 | 0.194 (ss_cold) |
-| Q1 peak VCE at 2.2 V, -2 dBm in | at most 1.5 V | 0.68 V | 0.89 V (ff_cold) |
+| S21 at 24 GHz, high range | at least 12 dB | 18.5 dB | 15.3 dB (ss_hot) |
+| S21 at 24 GHz, low range | at least 8 dB | 16.7 dB | 13.6 dB (ss_hot) |
+| output power, -2 dBm in, high range | at least 8 dBm | 13.5 dBm | 10.7 dBm (ss_cold) |
+| output power over 20 mismatch samples, tt | at least 8 dBm | 12.3 to 14.0 dBm | |
+| S21 spread, -40 to 125 C | at most 3 dB | 0.66 dB | 1.26 dB (ss_cold) |
+| Rollett K, 1 to 60 GHz, lowest of both ranges | above 1 | 260 | 142 (ss_hot) |
+| B1, 1 to 60 GHz, lowest of both ranges | above 0 | 0.195 | 0.194 (ss_cold) |
+| Q1 peak VCE at 2.2 V, -2 dBm in | at most 1.5 V | 0.68 V | 0.91 V (ff_cold) |
 | cascode Q2 peak VCB at 2.2 V, -2 dBm in | at most 3.5 V | 1.89 V | 2.95 V (ff_cold) |
-| CB pair peak VCB at 2.2 V, -2 dBm in, worst of eight | at most 3.5 V | 2.53 V | 2.79 V (ff_cold) |
-| DC power at 2.0 V, idle and driven | at most 120 mW | 94.9 and 114.7 mW | |
+| CB pair peak VCB at 2.2 V, -2 dBm in, worst of eight | at most 3.5 V | 2.51 V | 2.95 V (ff_cold) |
+| DC power at 2.0 V, idle and driven | at most 120 mW | 94.9 and 113.9 mW | |
 | bias loops' phase margin at 1.8 and 2.2 V | at least 45 deg | 64.1 deg | 60.1 deg (ff_cold) |
-| model output power at -2 dBm against the transistors | within 1 dB | 0.29 dB | 0.29 dB (tt) |
-| model peak PAE (stretch) | at least 15% | 20.7% | |
-| model 1 dB compression point, output | | 10.8 dBm | 8.7 dBm (ss_cold) |
+| model output power at -2 dBm against the transistors | within 1 dB | 0.25 dB | 0.27 dB (ff_cold) |
+| model peak PAE (stretch) | at least 15% | 20.9% | |
+| model 1 dB compression point, output | | 10.9 dBm | 8.7 dBm (ss_cold) |
 | model output power at +8 dBm in | | 14.6 dBm | 11.4 dBm (ss_cold) |
-| model quiescent supply current Iq | | 47.2 mA | 35.0 to 62.5 mA |
-| cascode Q2 peak VCB, +4 dBm in, 2.2 V (stretch) | at most 3.5 V | 2.32 V | 2.63 V (ff_cold) |
-| CB pair peak VCB, +4 dBm in, 2.2 V (stretch) | at most 3.5 V | 2.68 V | 2.99 V (ff_cold) |
+| model quiescent supply current Iq | | 47.1 mA | 34.9 to 62.5 mA |
+| cascode Q2 peak VCB, +4 dBm in, 2.2 V (stretch) | at most 3.5 V | 2.25 V | 2.61 V (ff_cold) |
+| CB pair peak VCB, +4 dBm in, 2.2 V (stretch) | at most 3.5 V | 2.66 V | 2.94 V (ff_cold) |
 | Q1 peak VCE, +4 dBm in, 2.2 V (stretch) | at most 1.5 V | 0.94 V | 1.02 V (ss_hot) |
 | S11, 23 to 25 GHz (stretch) | at most -10 dB | -24.4 dB | -20.2 dB (ff_cold) |
-| CB pair imbalance, 3 sigma of 20 samples (stretch) | within 10% | -11.3 to +12.4%, missed | |
+| CB pair imbalance, 3 sigma of 20 samples (stretch) | within 10% | -11.9 to +14.4%, missed | |
 | pair current against 32 replicas, idle | within 5% | 1.9% | 2.9% (ss_cold) |
 | bond-wire resonance Q | at most 2 | 1.17 | 1.54 (ff_cold) |
-| slowest CB common-mode ring Q, both ranges | at most 20 | 8.8 | 9.1 (ff_cold) |
+| slowest CB common-mode ring Q, both ranges | at most 20 | 8.5 | 8.7 (ff_cold) |
 | collector common-mode impedance at 48 GHz | at most 20 ohm | 7.1 ohm | 11.2 ohm (ff_cold) |
-| highest CB junction rise at its first peak, -2 dBm, 125 C, 2.2 V, 20 samples | at most 60 K | 32.5 to 53.8 K | |
+| highest CB junction rise at its first peak, -2 dBm, 125 C, 2.2 V, 20 samples | at most 60 K | 30.6 to 46.0 K | |
 
-The driven supply power at tt is 5.3 mW inside its limit, and the highest junction rise
-6.2 K inside its own, read from 20 ns to 22 ns, at the first peak under drive (both
+The driven supply power at tt is 6.1 mW inside its limit, and the highest junction rise
+14.0 K inside its own, read from 20 ns to 22 ns, at the first peak under drive (both
 from the whole run above). The emitter bus inductance of the drawn core steps up the
 CB pair's input, and it raised the gain by about 2.5 dB over the schematic's when the
 core was first drawn (single-bench runs on the extracted core, design notes). At ss_hot
-and 2.2 V the driven supply power reads 160 mW in the whole run above, because the
+and 2.2 V the driven supply power reads 159 mW in the whole run above, because the
 pair's DC current under drive rises at 125 C. The CB bias loop lets the base line rise
 for about 15 ns under drive before it pulls it back: at ff, 125 C and 2.2 V the pair's
 current peaks near 86 mA and then stays within 2 mA of 54 mA from 110 ns on (a 150 ns
@@ -93,7 +93,7 @@ run. `make sweep` runs the same at every corner outside CI.
 writes `build/gds/bazra_cbcore.gds`. Its own configuration `signoff/cbcore.toml` holds
 it to zero DRC errors and an LVS match, simulates the extracted netlist between the two
 balun models at tt, ss_cold and ff_cold, and plants a shorted emitter ballast that LVS
-must catch. The core is 268 um by 102 um. `make plot` draws `doc/cbcore_layout.png`.
+must catch. The core is 268 um by 102 um, with its device row 119 um long at an 11.35 um pitch, the two sides' buses drawn as mirror images and the bias loop's matched MOS interdigitated. `make plot` draws `doc/cbcore_layout.png`.
 
 The whole sign-off run simulates the core as Magic extracts it, with one change. Magic
 writes each finger of a MOS as its own device, and `make extract` combines the fingers
