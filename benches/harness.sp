@@ -7,7 +7,10 @@ lret board ret_l 1n
 rret ret_l gnd 0.1
 
 * ptat reference
-biptat gnd ipin i='50u*(temper+273.15)/300.15'
+* a bench sets ptat_scale after this include to scale or remove the reference,
+* because ngspice keeps the last value of a parameter given twice
+.param ptat_scale=1
+biptat gnd ipin i='ptat_scale*50u*(temper+273.15)/300.15'
 vipm ipin iptat 0
 rip iptat gnd 1meg
 
