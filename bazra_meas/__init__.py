@@ -4,3 +4,4 @@ from .tran import mean_over, read_wrdata, resample_cycles, tone, tone_power_dbm,
 from .ring import damped_modes, highpass, rf_rings, ring_figures, slowest_ring
 from .raw import read_raw
 from .hog import hog_figures
+from .hold import hold_figures, sliding_means

@@ -5,6 +5,7 @@ from pathlib import Path
 
 from .errors import MeasError
 from .hog import hog_figures
+from .hold import hold_figures
 from .model import model_figures
 from .ring import ring_figures
 from .sparams import s21_spread, sparam_figures
@@ -98,6 +99,13 @@ def main(argv=None):
                      help="a side's common emitter node and its ballast nets")
     hog.add_argument("--count", type=int, required=True, help="number of devices")
 
+    hold = commands.add_parser("hold", help="pair current and base line from idle into drive")
+    hold.add_argument("file")
+    hold.add_argument("--idle", type=span, required=True, help="T0:T1 in s, averaged")
+    hold.add_argument("--drive", type=span, required=True, help="T0:T1 in s, searched for the peak")
+    hold.add_argument("--window", type=float, required=True, help="s, length of each mean")
+    hold.add_argument("--step", type=float, help="s, between window starts (default: window / 100)")
+
     model = commands.add_parser("model", help="fit the Rapp model at the corner and run it (under signoff)")
     model.add_argument("--osdi", required=True, help="compiled model")
 
@@ -124,6 +132,8 @@ def main(argv=None):
             figures = ring_figures(labelled(args.files), args.start, args.corner)
         elif args.command == "hog":
             figures = hog_figures(args.file, args.window, args.junctions, sides(args.side), args.count)
+        elif args.command == "hold":
+            figures = hold_figures(args.file, args.idle, args.drive, args.window, args.step)
         elif args.command == "model":
             figures = model_figures(args.osdi)
         elif args.command == "settle":
