@@ -946,3 +946,64 @@ driven DC power at tt 114.7 mW, S21 at ss_hot 15.35 dB, and the output power at 
 lowest 10.60 dBm (ss_hot); the lowest loop margin stays 60.1 degrees (ff_cold, the CE
 loop). The CB loop's gain at 1 kHz at ss_hot and 1.8 V is 2.8 (high range) and 1.63
 (low range) in a copy of that run's ``loop`` deck.
+
+CB base line under drive
+------------------------
+
+The ``line_hold`` row asks that the CB pair's highest 1 ns mean DC current over the
+first 40 ns of -2 dBm drive from idle, at ff, 125 C and 2.2 V, be at most 1.4 times its
+idle mean. On the extracted core of commit c981736 the ``linehold`` bench read 2.035
+(42.6 mA idle, 86.7 mA in the window from 14.1 ns, the line at 825 mV idle and 895 mV
+at the peak), 6.6 CPU-minutes a run. The schematic reads 1.85 in a private 40 ns deck.
+
+The line's impedance at that corner, idle, is 8.7, 19.9, 43.2 and 37.9 ohm at 10 kHz,
+1, 10 and 100 MHz. Up to about 1 MHz it is set by the CB loop. Above that it is the shunt
+diode with its 40 ohm resistor in parallel with ``xmn2``, which the 1 pF Miller
+capacitor turns into a 79 ohm diode at those rates. With 1 uF added on the line (a
+diagnostic only) the ratio fell to 1.24, which is the floor that rectification alone
+sets, so the line must stay within 10 to 15 mV against about 2 mA, 5 ohm or less from
+1 ns to 1 us. Three attempts were made on the schematic (private 40 ns decks and
+``signoff sim ... --schematic``), and none is in the design:
+
+1. A fast shunt regulator. The error amplifier's inputs were swapped so that its
+   output became a set point at the line's level (4 pF to ``gnd``), and an npn13G2
+   pair with an HV PMOS mirror drove ``xmn2``'s gate from the line against that set
+   point. The line read 0.13, 2.5 and 23.7 ohm at 1, 10 and 100 MHz and the ratio 1.368.
+   At ss_hot and 1.8 V in the high range the error amplifier's PMOS went into triode,
+   ``xmn2`` turned off and the loop bench found no unity crossing.
+2. The original error amplifier with a second stage (a copy of ``xmna`` loaded by one
+   pbias unit) driving the set point, and the fast pair with a 40 um mirror. The ratio
+   read 1.379, but the CB loop's margin fell to 39.3 deg at ff_cold and 2.2 V, below the
+   45 deg of ``bias_pm``.
+3. Attempt 2 with 2 pF on the fast pair's gate node. The margin came back to 61.0 deg,
+   and the ratio read 1.432 (1.393 at tt). DC power at tt fell from 114.1 to 110.9 mW,
+   the output power at ss_cold moved from 10.86 to 10.64 dBm, and the pair's power-up
+   settling at ss_cold rose from 702 ns to 975 ns against its 1000 ns limit.
+
+In attempts 2 and 3 the replica holds its reference. The present loop has so little
+gain that the replica runs 8% above its 0.875 mA at tt and 15% above at ff, 125 C and
+2.2 V, so holding it lowers the idle pair current by 7 to 10% and raises every ratio.
+The first peak comes within 1.5 ns of the drive's start, where the line's open
+impedance (about 60 ohm near 200 MHz) rules. The next attempt lies between attempts 2
+and 3 (a lead resistor in series with the fast gate capacitor, or about 1 pF), with a
+smaller Miller capacitor on the slow loop to win back the power-up margin. The row
+stays on the pending list with the extracted 2.035.
+
+Standby current
+---------------
+
+The ``standby`` bench zeroes the PTAT reference (``ptat_scale`` in the harness, set
+after the include, since ngspice keeps the last value given) and reads the supply
+current in both ranges. A first 2.1 us run read only 0.79 uA at tt, 125 C and 2.0 V,
+because the leakage-fed bias points take about 1.2 ms at 125 C to settle. The bench
+now ramps the supply and runs 4 ms, reads the mean over 3.9 to 4.0 ms, and prints no
+figure if the reading still moves by more than 1% from 3 ms on. It reads 56.5 uA (tt),
+44.7 uA (ss_hot) and 68.5 uA (ff_cold), all at 125 C and 2.2 V in the high range, about
+8 CPU-seconds a corner.
+
+At ff, 125 C and 2.2 V the 68.5 uA is carried by the driver's Q1 and Q2 (45.3 uA), the
+CB pair (12.2 uA, 1.5 uA a device), the driver's replica (8.0 uA) and the line pull-ups
+(about 1.5 uA). Every HV PMOS mirror unit in ``bazra_bias`` leaks about 6.6 nA with no
+reference, and the driver's reference and line pull-up multiply it until the CE line
+sits at 0.58 V and Q1 conducts. In the core, ``pbias`` sits at 1.93 V, so the 990 um
+pull-up ``xmp3`` sources 1.0 uA and lifts the CB line to 0.48 V.
