@@ -239,3 +239,45 @@ Findings
        runs +4 dBm at 2.2 V.
      - ``overdrive`` at every corner on the extracted core: cascode 2.69 V, pair 3.05 V,
        Q1 1.02 V at worst, against 3.5 V and 1.5 V (stretch rows, met).
+   * - 27
+     - Into 2:1 at ff, -40 C and 2.2 V the pair's peak VCB reaches 3.71 V near 60 degrees,
+       which four phases never visit, and sampled peaks read up to 26 mV low.
+     - likely miss
+     - A twelve-phase sweep, then three-phase rows with peaks read between samples, and a
+       fix at the collectors' load line.
+     - Not built yet (``load_mismatch`` on the pending list).
+   * - 28
+     - The mismatch rows left out ff at 125 C and 2.2 V, where avalanche is strongest.
+     - likely miss
+     - The rows run at ff, 125 C and 2.2 V as well, printing the pair's current, the line
+       and the junction rise.
+     - Not built yet (``load_mismatch`` on the pending list).
+   * - 29
+     - A burst row on output power passes while the pair's current doubles for about
+       15 ns at the start of every burst.
+     - risk
+     - The ``line_hold`` row, and a recorded burst run.
+     - ``linehold`` at ff, 125 C and 2.2 V on the extracted core of commit c981736 reads
+       2.035 against 1.4, pending after three recorded attempts on the schematic (design
+       notes, CB base line under drive). ``make burst`` is not built yet.
+   * - 30
+     - A model row on small-signal gain trades against ``model_agree`` at ff_cold.
+     - risk
+     - Trace the early gain drop, print the small-signal agreement as a stretch row, and
+       keep the free fit.
+     - Not done in this step.
+   * - 31
+     - The new rows and two more drawn blocks would take the whole run past its CPU time.
+     - likely miss
+     - Every new bench is costed, long records are make targets, and ``.ci/run`` stays
+       under 180 CPU-minutes.
+     - ``linehold`` costs 6.6 CPU-minutes a run and ``standby`` about 8 CPU-seconds a
+       corner. ``make signoff`` on commit 4000f84 took 108.6 CPU-minutes (15.7 minutes of
+       wall time), before those two benches joined.
+   * - 32
+     - The supply-damping patch left the comment "8 ohm" on the line that it writes a
+       tenth as long.
+     - risk
+     - The comment says what the faulted line is.
+     - ``tests/faults/supply_damping.patch`` now says about 0.8 ohm on that line. Its
+       ``[[fault]]`` entry on ``spec:supply_q`` runs in every whole run.
