@@ -156,6 +156,9 @@ SIGNOFF OPEN means that every failing item stands on `signoff/pending`.
 `make test` builds a virtual environment under `build/` with numpy, scipy,
 scikit-rf, matplotlib and pytest. Runs land under `build/signoff/`.
 
+A clean-clone `.ci/run` of commit b97a59d on 2026-12-23 (empty HOME, `/usr/bin/time`
+around it, 8 cores) exited 0 in 18.1 minutes of wall time and 116.8 CPU-minutes.
+
 ## Open items
 
 `signoff/pending` lists every row that is not met yet and every part that is not built,
