@@ -39,12 +39,12 @@ and highest value of every row.
 | S21 at 24 GHz, low range | at least 8 dB | 16.7 dB | 13.6 dB (ss_hot) |
 | output power, -2 dBm in, high range | at least 8 dBm | 13.5 dBm | 10.7 dBm (ss_cold) |
 | output power over 20 mismatch samples, tt | at least 8 dBm | 12.3 to 14.0 dBm | |
-| S21 spread, -40 to 125 C | at most 3 dB | 0.66 dB | 1.26 dB (ss_cold) |
+| S21 spread, -40 to 125 C | at most 3 dB | 0.83 dB | 1.26 dB (ss_cold) |
 | Rollett K, 1 to 60 GHz, lowest of both ranges | above 1 | 260 | 142 (ss_hot) |
 | B1, 1 to 60 GHz, lowest of both ranges | above 0 | 0.195 | 0.194 (ss_cold) |
 | Q1 peak VCE at 2.2 V, -2 dBm in | at most 1.5 V | 0.68 V | 0.91 V (ff_cold) |
-| cascode Q2 peak VCB at 2.2 V, -2 dBm in | at most 3.5 V | 1.89 V | 2.95 V (ff_cold) |
-| CB pair peak VCB at 2.2 V, -2 dBm in, worst of eight | at most 3.5 V | 2.51 V | 2.95 V (ff_cold) |
+| cascode Q2 peak VCB at 2.2 V, -2 dBm in | at most 3.5 V | 1.85 V | 2.95 V (ff_cold) |
+| CB pair peak VCB at 2.2 V, -2 dBm in, worst of eight | at most 3.5 V | 2.51 V | 2.74 V (ff_cold) |
 | DC power at 2.0 V, idle and driven | at most 120 mW | 94.9 and 113.9 mW | |
 | bias loops' phase margin at 1.8 and 2.2 V | at least 45 deg | 64.1 deg | 60.1 deg (ff_cold) |
 | model output power at -2 dBm against the transistors | within 1 dB | 0.25 dB | 0.27 dB (ff_cold) |
@@ -54,7 +54,7 @@ and highest value of every row.
 | model quiescent supply current Iq | | 47.1 mA | 34.9 to 62.5 mA |
 | cascode Q2 peak VCB, +4 dBm in, 2.2 V (stretch) | at most 3.5 V | 2.25 V | 2.61 V (ff_cold) |
 | CB pair peak VCB, +4 dBm in, 2.2 V (stretch) | at most 3.5 V | 2.66 V | 2.94 V (ff_cold) |
-| Q1 peak VCE, +4 dBm in, 2.2 V (stretch) | at most 1.5 V | 0.94 V | 1.02 V (ss_hot) |
+| Q1 peak VCE, +4 dBm in, 2.2 V (stretch) | at most 1.5 V | 0.90 V | 1.01 V (ss_hot) |
 | S11, 23 to 25 GHz (stretch) | at most -10 dB | -24.4 dB | -20.2 dB (ff_cold) |
 | CB pair imbalance, 3 sigma of 20 samples (stretch) | within 10% | -11.9 to +14.4%, missed | |
 | pair current against 32 replicas, idle | within 5% | 1.9% | 2.9% (ss_cold) |
