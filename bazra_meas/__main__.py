@@ -77,6 +77,8 @@ def main(argv=None):
     tran.add_argument("--idle", type=span, required=True, help="T0:T1 in s")
     tran.add_argument("--window", type=float, required=True, help="s, rounded down to cycles")
     tran.add_argument("--peaks-from", type=float, help="s, start of the peak voltages (default: whole record)")
+    tran.add_argument("--between", action="store_true",
+                      help="read each peak voltage between samples, by a parabola through its crest")
 
     settle = commands.add_parser("settle", help="settling of the i_* columns of a wrdata file")
     settle.add_argument("file")
@@ -129,7 +131,7 @@ def main(argv=None):
         elif args.command == "settle":
             figures = settle_figures(args.file, segments(args.segment), args.compare, args.band)
         else:
-            figures = tran_figures(args.file, args.f0, args.idle, args.window, args.peaks_from)
+            figures = tran_figures(args.file, args.f0, args.idle, args.window, args.peaks_from, args.between)
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise MeasError(f"{name} is {value}")

@@ -106,6 +106,32 @@ def tone_power_dbm(time, values, f0, stop, cycles, load=LOAD_OHM):
     return float(10 * np.log10(power / 1e-3))
 
 
+def peak_between(time, values):
+    """Highest value of a sampled record, read between samples.
+
+    A parabola is passed through every local maximum and its two neighbours, which may
+    be unevenly spaced, and the highest vertex is returned. A maximum at either end of
+    the record is taken as sampled.
+    """
+    if len(values) < 3:
+        raise MeasError(f"{len(values)} samples, at least 3 needed for a peak between samples")
+    best = max(values[0], values[-1])
+    middle = values[1:-1]
+    crests = np.nonzero((middle >= values[:-2]) & (middle >= values[2:]))[0] + 1
+    if len(crests) == 0:
+        return float(best)
+
+    # second divided difference and slope at the crest sample
+    before, after = time[crests] - time[crests - 1], time[crests + 1] - time[crests]
+    rising = (values[crests] - values[crests - 1]) / before
+    falling = (values[crests + 1] - values[crests]) / after
+    curvature = (falling - rising) / (before + after)
+    slope = rising + curvature * before
+    with np.errstate(divide="ignore", invalid="ignore"):
+        vertex = np.where(curvature < 0, values[crests] - slope ** 2 / (4 * curvature), values[crests])
+    return float(max(best, np.max(vertex)))
+
+
 def mean_over(time, values, start, stop):
     """Time-weighted mean of a non-uniformly sampled record from start to stop."""
     if not (time[0] <= start < stop <= time[-1]):
@@ -117,7 +143,17 @@ def mean_over(time, values, start, stop):
     return float(np.sum((samples[1:] + samples[:-1]) * np.diff(points)) / 2 / (stop - start))
 
 
-def tran_figures(path, f0, idle, window, peaks_from=None):
+def tone_power_into_dbm(time, values, current, f0, stop, cycles):
+    """Power in dBm of the f0 tone into a load, from its voltage and the current into it."""
+    power = np.real(tone(time, values, f0, stop, cycles) *
+                    np.conj(tone(time, current, f0, stop, cycles))) / 2
+    if power <= 0:
+        raise MeasError(f"no power flows into the load at {f0:g} Hz in the window ending at "
+                        f"{stop:.4g} s, so the sign of iload is likely reversed")
+    return float(10 * np.log10(power / 1e-3))
+
+
+def tran_figures(path, f0, idle, window, peaks_from=None, between=False):
     """Figures of one tran_hi wrdata file as a dict, in print order.
 
     idle is (T0, T1) in s. window is rounded down to whole cycles of f0, and the
@@ -125,11 +161,15 @@ def tran_figures(path, f0, idle, window, peaks_from=None):
     the 50 ohm load and psup the supply power in W, positive when delivered. Both
     windows must start at or after T1. v2f_cm_mv, the peak of the 2 f0 tone of a
     vcm column over the last window in mV, is given only when that column exists.
+    With an iload column, the current into a load other than 50 ohm, the power
+    figures are pload_dbm, pload_prev_dbm and pload_drift_db in place of pout_*, and
+    give the f0 power into that load from vout and iload.
 
     Each peak figure of PEAKS is the highest value of the columns named with its
     prefix, given only when such columns exist, so vcb_cb_max covers the vcb_cas_*
     and vcb_pair_* columns too. The peaks are taken from peaks_from in s to the end
-    of the record, or over the whole record when it is None.
+    of the record, or over the whole record when it is None. With between, each
+    column's peak is read between samples (peak_between), otherwise as sampled.
     """
     columns = read_wrdata(path)
     for name in ("vout", "psup"):
@@ -153,8 +193,14 @@ def tran_figures(path, f0, idle, window, peaks_from=None):
                         f"windows of {cycles} cycles ({2 * span:g} s)")
 
     try:
-        pout = tone_power_dbm(time, vout, f0, stop, cycles)
-        pout_prev = tone_power_dbm(time, vout, f0, stop - span, cycles)
+        if "iload" in columns:
+            power = "pload"
+            pout, pout_prev = (tone_power_into_dbm(time, vout, columns["iload"], f0, end, cycles)
+                               for end in (stop, stop - span))
+        else:
+            power = "pout"
+            pout = tone_power_dbm(time, vout, f0, stop, cycles)
+            pout_prev = tone_power_dbm(time, vout, f0, stop - span, cycles)
     except MeasError as error:
         raise MeasError(f"{path}: {error}") from None
     pdc_idle = 1e3 * mean_over(time, psup, idle_start, idle_stop)
@@ -164,9 +210,9 @@ def tran_figures(path, f0, idle, window, peaks_from=None):
                         f"driven {pdc_drive:g} mW), so its sign is likely reversed")
 
     figures = {
-        "pout_dbm": pout,
-        "pout_prev_dbm": pout_prev,
-        "pout_drift_db": abs(pout - pout_prev),
+        f"{power}_dbm": pout,
+        f"{power}_prev_dbm": pout_prev,
+        f"{power}_drift_db": abs(pout - pout_prev),
         "pdc_idle_mw": pdc_idle,
         "pdc_drive_mw": pdc_drive,
         "pdc_mw": max(pdc_idle, pdc_drive),
@@ -184,8 +230,11 @@ def tran_figures(path, f0, idle, window, peaks_from=None):
     else:
         raise MeasError(f"{path}: peaks from {peaks_from:g} s is not inside the record "
                         f"{time[0]:g} to {time[-1]:g} s")
+    if between and np.count_nonzero(after) < 3:
+        raise MeasError(f"{path}: fewer than 3 samples in the peak window, so no peak between samples")
     for prefix, name in PEAKS:
-        peaks = [np.max(values[after]) for key, values in columns.items() if key.startswith(prefix)]
+        peaks = [peak_between(time[after], values[after]) if between else np.max(values[after])
+                 for key, values in columns.items() if key.startswith(prefix)]
         if peaks:
             figures[name] = float(max(peaks))
     return figures

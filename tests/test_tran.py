@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from bazra_meas import MeasError, read_wrdata, tone_power_dbm, tran_figures
+from bazra_meas.tran import peak_between
 from helpers import CASES, run_cli, write_wrdata
 
 F0 = 24e9
@@ -306,3 +307,108 @@ def test_second_harmonic_common_mode(tmp_path):
 def test_no_common_mode_column(tmp_path):
     tone_record(tmp_path / "plain.dat", 1e-9 + 25 * PERIOD)
     assert "v2f_cm_mv" not in tran_figures(tmp_path / "plain.dat", F0, IDLE, WINDOW)
+
+
+# 2.3 V peak at 24 GHz on a 1.2 V mean, one crest placed midway between samples 2 ps
+# apart, so the samples read 2.3 (1 - cos(pi 2 ps / T)) = 26.1 mV low
+SWING = 2.3
+CREST = 1.2 + SWING
+
+
+def crest_between(time, crest_at):
+    return 1.2 + SWING * np.cos(2 * np.pi * F0 * (time - crest_at))
+
+
+@pytest.mark.parametrize("steps", [[2e-12], [1.4e-12, 2e-12, 2.6e-12]], ids=["uniform", "uneven"])
+def test_peak_between_samples(steps):
+    time = np.cumsum(np.resize(steps, 20))
+    crest_at = (time[9] + time[10]) / 2
+    values = crest_between(time, crest_at)
+    assert 0.020 < CREST - np.max(values) < 0.030
+    assert peak_between(time, values) == pytest.approx(CREST, abs=5e-3)
+
+
+def test_peak_between_picks_the_highest_crest():
+    # the first crest is the higher, midway between samples; the second, 10 mV lower,
+    # falls 0.67 ps from a sample and so holds the highest sample
+    time = np.arange(0, 80e-12, 2e-12)
+    values = crest_between(time, 11e-12) - 0.01 * (time > 30e-12)
+    assert time[np.argmax(values)] > 30e-12
+    assert peak_between(time, values) == pytest.approx(CREST, abs=1e-3)
+
+
+@pytest.mark.parametrize("end", [0, -1], ids=["first", "last"])
+def test_peak_at_an_end_is_taken_as_sampled(end):
+    time = np.arange(0, 12e-12, 2e-12)
+    values = 2.0 + 0.1 * np.linspace(0, 1, len(time)) ** 2
+    values = values if end == -1 else values[::-1]
+    assert peak_between(time, values) == pytest.approx(2.1)
+
+
+def test_peak_between_needs_three_samples():
+    with pytest.raises(MeasError, match="at least 3"):
+        peak_between(np.array([0.0, 1e-12]), np.array([1.0, 2.0]))
+
+
+def test_peaks_between_from_the_window_start(tmp_path):
+    # a falling column whose highest point in the window is its first sample, and a
+    # crest between samples in the window
+    time = tone_record(tmp_path / "window.dat", 1e-9 + 25 * PERIOD,
+                       vce_q1=lambda time: 1.0 - 1e8 * time,
+                       vcb_pair_p1=lambda time: crest_between(time, 1.5e-9))
+    figures = tran_figures(tmp_path / "window.dat", F0, IDLE, WINDOW, peaks_from=1.2e-9, between=True)
+    first = time[np.searchsorted(time, 1.2e-9)]
+    assert figures["vce_ce_max"] == pytest.approx(1.0 - 1e8 * first)
+    assert figures["vcb_pair_max"] == pytest.approx(CREST, abs=5e-3)
+
+
+def test_cli_reads_between_samples_only_when_asked(tmp_path):
+    time = np.arange(0, 1e-9 + 25 * PERIOD, 2e-12)
+    columns = {"vout": 0.8 * np.sin(2 * np.pi * F0 * time), "psup": np.full_like(time, 0.05),
+               "vcb_pair_p1": crest_between(time, time[700] + 1e-12)}
+    write_wrdata(tmp_path / "coarse.dat", time, columns)
+    readings = []
+    for extra in ([], ["--between"]):
+        result = run_cli("tran", tmp_path / "coarse.dat", "--f0", "24e9", "--idle", "0.1e-9:0.9e-9",
+                         "--window", str(WINDOW), "--peaks-from", "1e-9", *extra)
+        assert result.returncode == 0, result.stderr
+        readings.append(float(dict(line.split(" = ") for line in result.stdout.splitlines())["vcb_pair_max"]))
+    assert readings[0] == pytest.approx(np.max(columns["vcb_pair_p1"][time >= 1e-9]))
+    assert readings[1] == pytest.approx(CREST, abs=5e-3)
+
+
+@pytest.mark.parametrize("how", ["missing", "short_row", "nan"])
+def test_cli_between_fails_on_a_bad_file(tmp_path, how):
+    path = tmp_path / f"{how}.dat"
+    if how != "missing":
+        tone_record(tmp_path / "good.dat", 1e-9 + 25 * PERIOD, vcb_pair_p1=spike(2.4, -1))
+        path.write_text(garble((tmp_path / "good.dat").read_text(), how))
+    result = run_cli("tran", path, "--f0", "24e9", "--idle", "0.1e-9:0.9e-9",
+                     "--window", str(WINDOW), "--peaks-from", "1e-9", "--between")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert path.name in result.stderr
+
+
+def test_load_power_from_voltage_and_current(tmp_path):
+    # 1.2 V across 57.1 + j37.1 ohm (2:1 at 60 degrees) delivers 0.72 |Y| cos(33 deg) W
+    impedance = 400 / 7 + 1j * 300 * np.sin(np.pi / 3) / 7
+    time = uneven_time(1e-9 + 25 * PERIOD)
+    omega = 2 * np.pi * F0
+    current = 1.2 / abs(impedance) * np.sin(omega * time - np.angle(impedance))
+    write_wrdata(tmp_path / "load.dat", time, {"vout": 1.2 * np.sin(omega * time), "iload": current,
+                                               "psup": np.full_like(time, 0.05)})
+    figures = tran_figures(tmp_path / "load.dat", F0, IDLE, WINDOW)
+    expected = 10 * np.log10(0.72 * np.real(1 / impedance) / 1e-3)
+    assert figures["pload_dbm"] == pytest.approx(expected, abs=0.02)
+    assert figures["pload_drift_db"] < 0.02
+    assert "pout_dbm" not in figures
+
+
+def test_reversed_load_current_fails(tmp_path):
+    time = uneven_time(1e-9 + 25 * PERIOD)
+    vout = np.sin(2 * np.pi * F0 * time)
+    write_wrdata(tmp_path / "reversed.dat", time, {"vout": vout, "iload": -vout / 50,
+                                                   "psup": np.full_like(time, 0.05)})
+    with pytest.raises(MeasError, match="reversed.dat: .*sign of iload"):
+        tran_figures(tmp_path / "reversed.dat", F0, IDLE, WINDOW)
