@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 BENCHES := sp_hi sp_lo spread tran_hi overdrive match loop powerup supply cmkick balun hog
 
-.PHONY: all venv model sweep test pytest signoff tt review crossings layout extract plot datasheet clean
+.PHONY: all venv model sweep vswr test pytest signoff tt review crossings layout extract plot datasheet clean
 
 all: test
 
@@ -84,6 +84,23 @@ sweep: venv model extract
 	    --samples 0 -j 2 --out build/sweep || status=1; \
 	$(VENV)/bin/python -m bazra_meas sweep build/sweep/spec/model \
 	    $(foreach corner,$(SWEEP_CORNERS),--corner $(corner)) --out build/sweep || status=1; \
+	exit $$status
+
+# the load-mismatch bench into 2:1 at twelve phases, at ff_cold and at ff_cold moved to
+# 125 c, three runs at a time; a run that fails is written into build/vswr/record.txt and
+# fails the target. signoff empties build/vswr first, so its output is kept beside it
+VSWR_PHASES := 0 30 60 90 120 150 180 210 240 270 300 330
+VSWR_TEMPS := -40 125
+
+vswr: venv extract
+	status=0; \
+	signoff sim signoff/bazra.toml vswr --corner ff_cold --samples 0 -j 3 --out build/vswr \
+	    --at phase=$(subst $(space),$(comma),$(VSWR_PHASES)) --at temp=$(subst $(space),$(comma),$(VSWR_TEMPS)) \
+	    --at vdd=2.2 > build/vswr.log 2>&1 || status=1; \
+	mkdir -p build/vswr; mv build/vswr.log build/vswr/sim.log; \
+	$(VENV)/bin/python -m bazra_meas vswr build/vswr/sim.log --corner ff_cold --vdd 2.2 \
+	    $(foreach temp,$(VSWR_TEMPS),--temp $(temp)) $(foreach phase,$(VSWR_PHASES),--phase $(phase)) \
+	    --out build/vswr || status=1; \
 	exit $$status
 
 # the datasheet's plots and tables from one whole run, written into doc/; LABEL names

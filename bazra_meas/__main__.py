@@ -11,6 +11,7 @@ from .sparams import s21_spread, sparam_figures
 from .settle import settle_figures
 from .sweep import collect
 from .tran import tran_figures
+from .vswr import record
 
 
 def span(text):
@@ -108,7 +109,26 @@ def main(argv=None):
     sweep.add_argument("--corner", action="append", required=True)
     sweep.add_argument("--out", required=True)
 
+    vswr = commands.add_parser("vswr", help="table of the load-mismatch runs from signoff sim's output")
+    vswr.add_argument("log", help="what signoff sim printed")
+    vswr.add_argument("--corner", required=True)
+    vswr.add_argument("--temp", action="append", type=float, required=True)
+    vswr.add_argument("--phase", action="append", type=float, required=True)
+    vswr.add_argument("--vdd", type=float)
+    vswr.add_argument("--out", required=True)
+
     args = parser.parse_args(argv)
+    if args.command == "vswr":
+        try:
+            failures = record(args.log, "vswr", args.corner, args.temp, args.phase, args.out, args.vdd)
+        except MeasError as error:
+            print(f"bazra_meas vswr: {error}", file=sys.stderr)
+            return 1
+        print(Path(args.out, "record.txt").read_text(), end="")
+        if failures:
+            print(f"bazra_meas vswr: {len(failures)} runs failed", file=sys.stderr)
+            return 1
+        return 0
     if args.command == "sweep":
         failures = collect(args.runs, args.corner, args.out)
         print(Path(args.out, "record.txt").read_text(), end="")

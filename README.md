@@ -151,6 +151,7 @@ SIGNOFF OPEN means that every failing item stands on `signoff/pending`.
 | `make extract` | extracts the drawn core into `build/extracted/` and combines its MOS fingers (run by `make test`, `make tt`, `make review` and `make crossings`) |
 | `make model` | compiles `model/bazra_pa.va` into `build/model/` (run by `make test`) |
 | `make sweep` | fits the model at every corner and runs it from -30 to +8 dBm beside the transistor points, into `build/sweep/` (`record.txt`, `curves.csv`), outside CI |
+| `make vswr` | runs the load-mismatch bench into 2:1 at twelve phases, at ff_cold and at ff_cold moved to 125 C, into `build/vswr/` (`record.txt`), outside CI |
 | `make datasheet` | draws the datasheet's plots and writes its tables from a whole run (`RUN`, named by `LABEL`) |
 
 `make test` builds a virtual environment under `build/` with numpy, scipy,
