@@ -12,6 +12,7 @@ from .sparams import s21_spread, sparam_figures
 from .settle import settle_figures
 from .sweep import collect
 from .tran import tran_figures
+from .vswr import record
 
 
 def span(text):
@@ -78,6 +79,8 @@ def main(argv=None):
     tran.add_argument("--idle", type=span, required=True, help="T0:T1 in s")
     tran.add_argument("--window", type=float, required=True, help="s, rounded down to cycles")
     tran.add_argument("--peaks-from", type=float, help="s, start of the peak voltages (default: whole record)")
+    tran.add_argument("--between", action="store_true",
+                      help="read each peak voltage between samples, by a parabola through its crest")
 
     settle = commands.add_parser("settle", help="settling of the i_* columns of a wrdata file")
     settle.add_argument("file")
@@ -114,7 +117,26 @@ def main(argv=None):
     sweep.add_argument("--corner", action="append", required=True)
     sweep.add_argument("--out", required=True)
 
+    vswr = commands.add_parser("vswr", help="table of the load-mismatch runs from signoff sim's output")
+    vswr.add_argument("log", help="what signoff sim printed")
+    vswr.add_argument("--corner", required=True)
+    vswr.add_argument("--temp", action="append", type=float, required=True)
+    vswr.add_argument("--phase", action="append", type=float, required=True)
+    vswr.add_argument("--vdd", type=float)
+    vswr.add_argument("--out", required=True)
+
     args = parser.parse_args(argv)
+    if args.command == "vswr":
+        try:
+            failures = record(args.log, "vswr", args.corner, args.temp, args.phase, args.out, args.vdd)
+        except MeasError as error:
+            print(f"bazra_meas vswr: {error}", file=sys.stderr)
+            return 1
+        print(Path(args.out, "record.txt").read_text(), end="")
+        if failures:
+            print(f"bazra_meas vswr: {len(failures)} runs failed", file=sys.stderr)
+            return 1
+        return 0
     if args.command == "sweep":
         failures = collect(args.runs, args.corner, args.out)
         print(Path(args.out, "record.txt").read_text(), end="")
@@ -139,7 +161,7 @@ def main(argv=None):
         elif args.command == "settle":
             figures = settle_figures(args.file, segments(args.segment), args.compare, args.band)
         else:
-            figures = tran_figures(args.file, args.f0, args.idle, args.window, args.peaks_from)
+            figures = tran_figures(args.file, args.f0, args.idle, args.window, args.peaks_from, args.between)
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise MeasError(f"{name} is {value}")
