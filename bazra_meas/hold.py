@@ -1,7 +1,7 @@
 import numpy as np
 
 from .errors import MeasError
-from .tran import mean_over, read_wrdata
+from .tran import mean_over, read_columns
 
 
 def sliding_means(time, values, start, stop, window, step):
@@ -39,10 +39,7 @@ def hold_figures(path, idle, drive, window, step=None):
     idle and drive are (T0, T1) in s, and drive must start at or after the idle
     window ends. step defaults to a hundredth of the window.
     """
-    columns = read_wrdata(path)
-    for name in ("i_pair", "v_line"):
-        if name not in columns:
-            raise MeasError(f"{path}: no '{name}' column (found {', '.join(columns)})")
+    columns = read_columns(path, ("i_pair", "v_line"))
     time, current, line = columns["time"], columns["i_pair"], columns["v_line"]
 
     idle_start, idle_stop = idle

@@ -64,6 +64,15 @@ def read_wrdata(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
+def read_columns(path, names):
+    """read_wrdata, with a MeasError naming the file when a column of names is missing."""
+    columns = read_wrdata(path)
+    for name in names:
+        if name not in columns:
+            raise MeasError(f"{path}: no '{name}' column (found {', '.join(columns)})")
+    return columns
+
+
 def resample_cycles(time, values, f0, stop, cycles, points=POINTS_PER_CYCLE):
     """Resample a record onto a uniform grid of whole cycles of f0 ending at stop.
 
@@ -171,10 +180,7 @@ def tran_figures(path, f0, idle, window, peaks_from=None, between=False):
     of the record, or over the whole record when it is None. With between, each
     column's peak is read between samples (peak_between), otherwise as sampled.
     """
-    columns = read_wrdata(path)
-    for name in ("vout", "psup"):
-        if name not in columns:
-            raise MeasError(f"{path}: no '{name}' column (found {', '.join(columns)})")
+    columns = read_columns(path, ("vout", "psup"))
     time, vout, psup = columns["time"], columns["vout"], columns["psup"]
 
     idle_start, idle_stop = idle
