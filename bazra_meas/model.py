@@ -171,6 +171,12 @@ def model_figures(osdi):
     small_pin = -40.0
     small_model = float(rapp.response(gain, vsat, p, small_pin)[0][0])
 
+    # the same limiter with its gain held at the .sp gain, printed beside the free fit;
+    # its -2 dbm error comes from the limiter's own response, not from an ngspice run
+    tied_gain, tied_vsat, tied_p, tied_residuals = rapp.fit_limiter(pin, pout, gain=2 * 10 ** (s21_db / 20))
+    tied_check = float(rapp.response(tied_gain, tied_vsat, tied_p, CHECK_LEVEL)[0][0])
+    free_check = float(rapp.response(gain, vsat, p, CHECK_LEVEL)[0][0])
+
     # supply current against the model's own output
     pdc = np.array([idle_mw] + [value for _, _, value in fit_points])
     _, mean_square = rapp.response(gain, vsat, p, pin)
@@ -184,6 +190,10 @@ def model_figures(osdi):
         print(f"  {label:>12}  {value:8.3f} dBm  {value + residual:8.3f} dBm  {residual:+.3f} dB")
     print(f"  {'small signal':>12}  {small_pin + s21_db:8.3f} dBm  {small_model:8.3f} dBm  "
           f"{small_model - small_pin - s21_db:+.3f} dB  (.sp at {small_pin:+.0f} dBm in, not fitted)")
+    print(f"gain held at S21: gain {tied_gain:.4g}, vsat {tied_vsat:.4g} V, p {tied_p:.4g}, "
+          f"residuals {', '.join(f'{value:+.3f}' for value in tied_residuals)} dB, "
+          f"-2 dBm error {tied_check - check['pout_dbm']:+.3f} dB "
+          f"(free fit {free_check - check['pout_dbm']:+.3f} dB, both from the limiter's response)")
     for label, value, residual in zip(["idle"] + labels, pdc / vdd, current_residuals):
         print(f"  {label:>12}  {value:8.3f} mA   {value + 1e3 * residual:8.3f} mA   "
               f"{1e3 * residual:+.3f} mA")
@@ -245,4 +255,5 @@ def model_figures(osdi):
         "rapp_p": p,
         "fit_resid_max_db": float(np.max(np.abs(residuals))),
         "small_resid_db": small_model - small_pin - s21_db,
+        "err_tied_db": abs(tied_check - check["pout_dbm"]),
     }

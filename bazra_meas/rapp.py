@@ -33,11 +33,12 @@ def response(gain, vsat, p, pin_dbm, z0=Z0):
     return pout, np.mean(vout ** 2, axis=1)
 
 
-def fit_limiter(pin_dbm, pout_dbm):
+def fit_limiter(pin_dbm, pout_dbm, gain=None):
     """Gain, vsat and p of the limiter that fit the output tones in dB, least squares.
 
     Returns (gain, vsat, p, residuals in dB, model minus points). At least three points
-    are needed and the drive must reach compression for vsat and p to be defined.
+    are needed and the drive must reach compression for vsat and p to be defined. A
+    given gain is held, and vsat and p alone are fitted.
     """
     pin = np.asarray(pin_dbm, float)
     pout = np.asarray(pout_dbm, float)
@@ -50,16 +51,26 @@ def fit_limiter(pin_dbm, pout_dbm):
     gain0 = 2 * 10 ** ((pout[order[0]] - pin[order[0]]) / 20)
     vsat0 = 2 * np.sqrt(2 * Z0 * 1e-3 * 10 ** (pout[order[-1]] / 10))
 
-    def residuals(x):
-        gain, vsat, p = np.exp(x)
-        return response(gain, vsat, p, pin)[0] - pout
+    held = gain
 
-    start = np.log([gain0, vsat0, 2.0])
-    bounds = (np.log([gain0 / 10, vsat0 / 10, 0.3]), np.log([gain0 * 10, vsat0 * 10, 30.0]))
+    def unpack(x):
+        return np.exp(x) if held is None else (held, *np.exp(x))
+
+    def residuals(x):
+        return response(*unpack(x), pin)[0] - pout
+
+    if held is None:
+        start = np.log([gain0, vsat0, 2.0])
+        bounds = (np.log([gain0 / 10, vsat0 / 10, 0.3]), np.log([gain0 * 10, vsat0 * 10, 30.0]))
+    else:
+        if not (np.isfinite(held) and held > 0):
+            raise MeasError(f"a held gain must be a positive number, got {held}")
+        start = np.log([vsat0, 2.0])
+        bounds = (np.log([vsat0 / 10, 0.3]), np.log([vsat0 * 10, 30.0]))
     result = least_squares(residuals, start, bounds=bounds, x_scale=1.0)
     if not result.success:
         raise MeasError(f"limiter fit did not converge ({result.message})")
-    gain, vsat, p = np.exp(result.x)
+    gain, vsat, p = unpack(result.x)
     return float(gain), float(vsat), float(p), residuals(result.x)
 
 

@@ -45,6 +45,26 @@ def test_fit_does_not_depend_on_point_order():
     assert forward == pytest.approx((9.0, 0.8, 2.5), rel=1e-3)
 
 
+def test_held_gain_fits_vsat_and_p_alone():
+    pin = np.array([-10.0, -6.0, 2.0, 4.0])
+    pout, _ = response(12.0, 1.5, 1.7, pin)
+    fitted = fit_limiter(pin, pout, gain=12.0)
+    assert fitted[:3] == pytest.approx((12.0, 1.5, 1.7), rel=1e-3)
+
+
+def test_held_gain_above_the_points_leaves_a_residual():
+    pin = np.array([-10.0, -6.0, 2.0, 4.0])
+    pout, _ = response(12.0, 1.5, 1.7, pin)
+    gain, _, _, residuals = fit_limiter(pin, pout, gain=12.0 * 10 ** (1.5 / 20))
+    assert gain == pytest.approx(12.0 * 10 ** (1.5 / 20))
+    assert np.max(np.abs(residuals)) > 0.1
+
+
+def test_held_gain_must_be_positive():
+    with pytest.raises(MeasError):
+        fit_limiter([-10.0, 0.0, 2.0], [5.0, 10.0, 12.0], gain=0.0)
+
+
 def test_fit_refuses_too_few_or_bad_points():
     with pytest.raises(MeasError):
         fit_limiter([-10.0, 0.0], [5.0, 12.0])
