@@ -29,7 +29,8 @@ lge ge gnd 20p
 xq2a out cb c1 gnd npn13G2 Nx=4
 xq2b out cb c1 gnd npn13G2 Nx=4
 xrcb line_cas cb gnd rppd w=2u l=1.28u $ 200 ohm
-xccb cb cret cap_cmim w=36u l=36u
+xccb cb cdamp cap_cmim w=36u l=36u
+xrdamp cdamp cret gnd rppd w=10u l=0.5u $ 20 ohm, damps the base return's 20 ph, with which the cascode oscillated near 160 ghz
 lcret cret gnd 20p
 
 * replica, one stripe of q1's eight
