@@ -161,10 +161,8 @@ def model_figures(osdi):
     check = tran_figures(folder / "check" / "tran.dat", F0, (0.5e-9, 1e-9), 1e-9)
     s21_db = sparam_figures(folder / "small" / "sp.s2p", F0, (1e9, 60e9), (23e9, 25e9))["s21_db"]
 
-    # the limiter is fitted to the driven points alone. at ff_cold the transistors lose
-    # 1.8 dB of gain between -20 and -10 dbm and then hold it to -2 dbm, which no rapp
-    # curve through the .sp gain follows, so the small-signal gain is printed against
-    # the model instead of pulling its knee (see the design notes)
+    # the limiter is fitted to the driven points alone, and the small-signal gain is
+    # printed against the model instead of pulling its knee
     pin = np.array([level for level, _, _ in fit_points])
     pout = np.array([value for _, value, _ in fit_points])
     gain, vsat, p, residuals = rapp.fit_limiter(pin, pout)

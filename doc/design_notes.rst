@@ -105,6 +105,8 @@ The planned fault, the cascode base capacitor written 100 times too small, was r
 a copy at the four corners. ``k_min`` fell from 400 to 1400 down to 22 to 33 and S21
 barely moved, so ``k_hi`` does not catch it in this design. The fault is not planted
 until a row that it fails is found.
+It is now planted as a listed miss. The ``hf_ring`` row does not catch it either,
+because the 200 ohm base feed with the small capacitor still damps the cascode.
 
 Operating point of the loop bench
 ---------------------------------
@@ -806,6 +808,53 @@ Attempt 3 fits ``G``, ``Vsat`` and ``p`` to the four driven points alone and pri
 it. The same points gave 0.54 dB at ff_cold, and the bench now works this way. The
 model's small-signal gain is then below the transistors' S21 by 1.6 dB at ff_cold and
 by up to 0.7 dB elsewhere, which the datasheet states as a limit of the model.
+
+Cascode oscillation near 160 GHz
+--------------------------------
+
+The early gain loss at ff_cold was traced to an oscillation of the driver's cascode.
+Stepped runs at ff_cold (a copy of ``model_step`` at -30, -20, -14 and -10 dBm, 4 ns a
+level, extracted core of commit b298c4f) read 19.24, 19.21, 19.14 and 17.48 dB against
+an S21 of 19.09 dB, and the gain at -10 dBm was still falling through the level. The
+driver's output then carried 0.93 V at 161 GHz beside 0.52 V at 24 GHz, and Q1's
+collector rose by 90 mV. At a 0.25 ps step the same run oscillated from the operating
+point on, with no drive at all, and with Gear integration at 1 ps it did the same from
+-10 dBm. The 1 ps step with a 2 ps ceiling of every other bench damps the ring
+numerically at small amplitude, so it appeared only once the drive kicked it up.
+
+A 2 ps kick of 20 mV at the input, run 1.5 ns at a 0.1 ps step with a 0.2 ps ceiling,
+shows it directly. The driver's output rang at 1.04 V (tt, 150 GHz), 1.38 V (ff_cold,
+160 GHz) and 0.81 V (ss_cold) half peak-to-peak 0.8 ns after the kick, and stayed quiet
+only at ss_hot. The cause is the cascode base's 20 pH return, which gives the common-base
+device a negative resistance near its fmax. With the return at 1 pH the ring died within
+0.5 ns at every corner, at 5 pH it decayed slowly at ff_cold, and at 10 pH it grew there.
+
+Fixes tried at tt and ff_cold with the kick:
+
+* A resistor between Q1's collector and the cascode's emitter (3 and 6 ohm) left the
+  oscillation in place.
+* A series RC from the driver's output to ground (30 to 80 ohm with 30 fF) stopped it,
+  but the capacitor detuned the interstage and cost 2.2 dB of S21 at tt and 2.9 dB at
+  ss_hot.
+* A resistor in series with the base capacitor stopped it from 12 ohm on. At 2, 4 and
+  8 ohm ff_cold still oscillated, and 10 ohm decayed slowly.
+
+The design takes 20 ohm (rppd, 10 um by 0.5 um, for its low temperature coefficient),
+so that the ring stays damped with the resistor 20% low. S21 rose from 18.53 to 18.85 dB
+at tt and from 15.30 to 15.58 dB at ss_hot, and ``k_min`` fell from 260 to 40 (tt) and
+from 142 to 27 (ss_hot). At +4 dBm at ff_cold the cascode's peak VCB read 2.23 V at a
+0.25 ps step. The old 2.69 V figure was inflated by the ring. The ``hfring`` bench and its
+``hf_ring`` row hold this at every corner (at most 1 mV, read 3 to 41 uV), at about
+8 CPU-seconds a run. The planted fault ``cascode_damping``, the resistor ten times too
+wide, rings at 0.61 V (tt), 0.85 V (ff_cold) and 18 mV (ss_cold), and the row catches
+it. The ``cascode_cap`` fault still passes ``hf_ring`` (at most 0.06 mV), so it stays a
+listed miss.
+
+With the fix the model bench at ff_cold (extracted core) read ``small_resid_db``
++0.08 dB against -1.55 dB before, ``err_db`` 0.13 dB against 0.27 dB, and the fit with
+its gain held at S21 0.10 dB against 0.92 dB. At tt the figures were -0.13, 0.21 and
+0.25 dB, and at ss_hot -0.96, 0.16 and 0.52 dB. These are single runs of the model
+bench at those corners, not a whole run.
 
 Compression sweep
 -----------------
