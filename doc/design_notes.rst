@@ -105,8 +105,8 @@ The planned fault, the cascode base capacitor written 100 times too small, was r
 a copy at the four corners. ``k_min`` fell from 400 to 1400 down to 22 to 33 and S21
 barely moved, so ``k_hi`` does not catch it in this design. The fault is not planted
 until a row that it fails is found.
-It is now planted as a listed miss. The ``hf_ring`` row does not catch it either,
-because the 200 ohm base feed with the small capacitor still damps the cascode.
+It is now planted as a listed miss. The ``hf_ring`` row does not catch it either
+(at most 0.06 mV at the four corners).
 
 Operating point of the loop bench
 ---------------------------------
