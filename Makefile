@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 BENCHES := sp_hi sp_lo spread tran_hi overdrive match loop powerup supply cmkick balun hog
 
-.PHONY: all venv model sweep vswr test pytest signoff tt review crossings layout extract plot datasheet clean
+.PHONY: all venv model sweep vswr burst test pytest signoff tt review crossings layout extract plot datasheet clean
 
 all: test
 
@@ -101,6 +101,20 @@ vswr: venv extract
 	$(VENV)/bin/python -m bazra_meas vswr build/vswr/sim.log --corner ff_cold --vdd 2.2 \
 	    $(foreach temp,$(VSWR_TEMPS),--temp $(temp)) $(foreach phase,$(VSWR_PHASES),--phase $(phase)) \
 	    --out build/vswr || status=1; \
+	exit $$status
+
+# two 60 ns bursts of -2 dbm 30 ns apart beside one unbroken 150 ns tone, at ff_cold moved
+# to 125 c and 2.2 v, judged against the last 10 ns of the unbroken tone; a run that fails
+# is written into build/burst/record.txt and fails the target, a missed burst does not
+BURST_WINDOWS := --span 1e-9:61e-9 --span 91e-9:151e-9 --settle 141e-9:151e-9 --after 20e-9
+
+burst: venv extract
+	status=0; \
+	signoff sim review/review.toml burst --corner ff_cold --samples 0 -j 2 --out build/burst \
+	    --at gap=0,30 --at temp=125 --at vdd=2.2 > build/burst.log 2>&1 || status=1; \
+	mkdir -p build/burst; mv build/burst.log build/burst/sim.log; \
+	$(VENV)/bin/python -m bazra_meas burst-record build/burst/sim.log --run continuous:gap=0 --run burst:gap=30 \
+	    --corner ff_cold --temp 125 --vdd 2.2 $(BURST_WINDOWS) --target 0.5 --out build/burst || status=1; \
 	exit $$status
 
 # the datasheet's plots and tables from one whole run, written into doc/; LABEL names

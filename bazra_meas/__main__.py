@@ -3,6 +3,8 @@ import math
 import sys
 from pathlib import Path
 
+from .burst import burst_figures
+from .burst import record as burst_record
 from .errors import MeasError
 from .hog import hog_figures
 from .hold import hold_figures
@@ -58,6 +60,20 @@ def sides(texts):
     return named
 
 
+def runs(texts):
+    named = {}
+    for text in texts:
+        name, _, setting = text.partition(":")
+        parameter, _, value = setting.partition("=")
+        try:
+            named[name] = {parameter: float(value)}
+        except ValueError:
+            raise MeasError(f"'{text}' is not NAME:PARAMETER=VALUE") from None
+        if not name.isidentifier() or not parameter.isidentifier():
+            raise MeasError(f"'{text}' is not NAME:PARAMETER=VALUE")
+    return named
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bazra_meas")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -109,6 +125,27 @@ def main(argv=None):
     hold.add_argument("--window", type=float, required=True, help="s, length of each mean")
     hold.add_argument("--step", type=float, help="s, between window starts (default: window / 100)")
 
+    burst = commands.add_parser("burst", help="output power, pair current and junctions of a burst run, in 1 ns windows")
+    burst.add_argument("file")
+    burst.add_argument("--span", action="append", required=True, metavar="NAME:T0:T1",
+                       help="a drive span, named in the printed figures")
+    burst.add_argument("--settle", type=span, required=True, help="T0:T1 in s, mean output power")
+    burst.add_argument("--after", type=float, required=True, help="s into each span, start of its power figures")
+
+    burst_log = commands.add_parser("burst-record", help="the burst record from signoff sim's output")
+    burst_log.add_argument("log", help="what signoff sim printed, in the folder given to --out")
+    burst_log.add_argument("--run", action="append", required=True, metavar="NAME:PARAMETER=VALUE",
+                           help="a run and its bench parameter, the continuous run first")
+    burst_log.add_argument("--corner", required=True)
+    burst_log.add_argument("--temp", type=float)
+    burst_log.add_argument("--vdd", type=float)
+    burst_log.add_argument("--span", action="append", required=True, metavar="T0:T1", type=span,
+                           help="a burst, in s")
+    burst_log.add_argument("--settle", type=span, required=True, help="T0:T1 in s, of the continuous run")
+    burst_log.add_argument("--after", type=float, required=True, help="s into each burst")
+    burst_log.add_argument("--target", type=float, required=True, help="dB either side of the settled power")
+    burst_log.add_argument("--out", required=True)
+
     model = commands.add_parser("model", help="fit the Rapp model at the corner and run it (under signoff)")
     model.add_argument("--osdi", required=True, help="compiled model")
 
@@ -137,6 +174,20 @@ def main(argv=None):
             print(f"bazra_meas vswr: {len(failures)} runs failed", file=sys.stderr)
             return 1
         return 0
+    if args.command == "burst-record":
+        try:
+            failures = burst_record(args.log, runs(args.run), "burst", args.corner,
+                                    {name: value for name, value in (("temp", args.temp), ("vdd", args.vdd))
+                                     if value is not None},
+                                    args.span, args.settle, args.after, args.target, args.out)
+        except MeasError as error:
+            print(f"bazra_meas burst-record: {error}", file=sys.stderr)
+            return 1
+        print(Path(args.out, "record.txt").read_text(), end="")
+        if failures:
+            print(f"bazra_meas burst-record: {len(failures)} runs failed", file=sys.stderr)
+            return 1
+        return 0
     if args.command == "sweep":
         failures = collect(args.runs, args.corner, args.out)
         print(Path(args.out, "record.txt").read_text(), end="")
@@ -156,6 +207,8 @@ def main(argv=None):
             figures = hog_figures(args.file, args.window, args.junctions, sides(args.side), args.count)
         elif args.command == "hold":
             figures = hold_figures(args.file, args.idle, args.drive, args.window, args.step)
+        elif args.command == "burst":
+            figures = burst_figures(args.file, segments(args.span), args.settle, args.after)
         elif args.command == "model":
             figures = model_figures(args.osdi)
         elif args.command == "settle":
