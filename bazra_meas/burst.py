@@ -98,16 +98,20 @@ def burst_figures(path, spans, settle, after):
     return figures
 
 
-def failure(result, folder):
+def failure(result, folder, spans, settle, after):
     """Why a run gave nothing to record, or None. result is read_log's entry for the run."""
     if result is None:
         return "no line in the log"
     if isinstance(result, str):
         return result
+    path = Path(folder, "burst.dat")
     try:
-        read_windows(Path(folder, "burst.dat"))
+        windows = read_windows(path)
+        settled_dbm(windows, settle)
+        for span in spans:
+            span_figures(windows, span, after)
     except MeasError as error:
-        return str(error)
+        return str(error) if str(error).startswith(str(path)) else f"{path}: {error}"
     return None
 
 
@@ -128,7 +132,7 @@ def record(log, runs, bench, corner, changes, spans, settle, after, target, out)
     for name, parameters in runs.items():
         run = label(corner, sorted({**parameters, **changes}.items()))
         folder = base / run.replace(" ", "_").replace("=", "_")
-        reason = failure(results.get(run), folder)
+        reason = failure(results.get(run), folder, spans, settle, after)
         if reason:
             failures.append(run)
             lines.append(f"{name} run ({run}): failed: {reason}")

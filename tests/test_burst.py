@@ -175,3 +175,11 @@ def test_cli_prints_figures(tmp_path):
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(printed["burst2_pout_min_dbm"]) == pytest.approx(14.7, abs=1e-3)
     assert float(printed["pair_idle_ma"]) == pytest.approx(43.0)
+
+
+def test_run_that_stops_short_is_written_as_failed(tmp_path):
+    log = make_runs(tmp_path, sagging(0.0, 0))
+    write_windows(tmp_path / "spec" / "burst" / "ff_cold_gap_0.0_temp_125.0_vdd_2.2" / "burst.dat",
+                  steady(15.0), steady(40.0), steady(30.0), stop=120)
+    assert write_record(tmp_path, log) == [LABELS["continuous"]]
+    assert "no whole 1 ns window between 1.41e-07 and 1.51e-07 s" in (tmp_path / "record.txt").read_text()
