@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -138,7 +139,8 @@ def record(log, runs, bench, corner, changes, spans, settle, after, target, out)
             lines.append(f"{name} run ({run}): failed: {reason}")
         else:
             windows[name] = read_windows(folder / "burst.dat")
-            lines.append(f"{name} run ({run}): {len(windows[name]['time']) - 1} windows of 1 ns")
+            lines.append(f"{name} run ({run}): {len(windows[name]['time']) - 1} windows of 1 ns"
+                         + _times(folder / "rusage.txt"))
 
     continuous = next(iter(runs))
     if continuous not in windows:
@@ -156,30 +158,44 @@ def record(log, runs, bench, corner, changes, spans, settle, after, target, out)
         if name == continuous or name not in windows:
             continue
         for number, span in enumerate(spans, 1):
-            lines += ["", *_span_lines(name, number, span, windows[name], reference, settled, after, target)]
+            lines += ["", *_span_lines(name, continuous, number, span, windows[name], reference,
+                                       settled, after, target)]
     return _write(out, lines, failures)
 
 
-def _span_lines(name, number, span, burst, reference, settled, after, target):
+def _times(path):
+    try:
+        text = path.read_text()
+    except OSError:
+        return ""
+    found = [(word, re.search(rf"{title} \(seconds\) = (\S+)", text)) for word, title in
+             (("analysis", "Total analysis time"), ("elapsed", "Total elapsed time"))]
+    return "".join(f", {word} {float(match[1]) / 60:.1f} min" for word, match in found if match)
+
+
+def _span_lines(name, reference_name, number, span, burst, reference, settled, after, target):
     mine, theirs = span_figures(burst, span, after), span_figures(reference, span, after)
     deviation = max(mine["pout_max_dbm"] - settled, mine["pout_min_dbm"] - settled, key=abs)
     verdict = "met" if abs(deviation) <= target else "missed"
     start, stop = 1e9 * span[0], 1e9 * span[1]
     lines = [
         f"{name} {number}, {start:g} to {stop:g} ns",
-        f"  largest deviation from the settled power, {1e9 * after:g} ns in to the end: "
-        f"{deviation:+.3f} dB, target within {target:g} dB, {verdict}",
-        f"  {'':<32} {name:>12} {'continuous':>12}",
+        f"  largest deviation from the settled power, {1e9 * after:g} ns into the burst to its end: "
+        f"{deviation:+.3f} dB (target within {target:g} dB), {verdict}",
+        f"  {'':<32} {name:>12} {reference_name:>12}",
         f"  {'pair current, highest 1 ns, mA':<32} {mine['pair_peak_ma']:>12.2f} {theirs['pair_peak_ma']:>12.2f}",
         f"  {'pair current, last ns, mA':<32} {mine['pair_last_ma']:>12.2f} {theirs['pair_last_ma']:>12.2f}",
         f"  {'highest junction rise, K':<32} {mine['tj_rise_max_k']:>12.2f} {theirs['tj_rise_max_k']:>12.2f}",
-        f"  {'window, ns':<12} {'output, dBm':>12} {'continuous':>12} {'against settled, dB':>20}",
+        "",
+        f"  {'window, ns':<12} {'output, dBm':>12} {reference_name:>12} {'to settled, dB':>15}"
+        f" {'pair, mA':>10} {reference_name:>12}",
     ]
-    mask = inside(burst, span)
-    for time, power, other in zip(burst["time"][mask], burst["pout_dbm"][mask],
-                                  reference["pout_dbm"][inside(reference, span)]):
+    mask, theirs_mask = inside(burst, span), inside(reference, span)
+    for time, power, other, current, other_current in zip(
+            burst["time"][mask], burst["pout_dbm"][mask], reference["pout_dbm"][theirs_mask],
+            1e3 * burst["i_pair"][mask], 1e3 * reference["i_pair"][theirs_mask]):
         lines.append(f"  {1e9 * time:>5g} to {1e9 * time + 1:<3g} {power:>12.3f} {other:>12.3f} "
-                     f"{power - settled:>+20.3f}")
+                     f"{power - settled:>+15.3f} {current:>10.2f} {other_current:>12.2f}")
     return lines
 
 

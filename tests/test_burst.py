@@ -96,12 +96,16 @@ def test_a_dip_before_20_ns_is_not_judged(tmp_path):
 
 def test_record_of_two_met_bursts(tmp_path):
     log = make_runs(tmp_path, sagging(0.3, 30))
+    (tmp_path / "spec" / "burst" / "ff_cold_gap_0.0_temp_125.0_vdd_2.2" / "rusage.txt").write_text(
+        "Total elapsed time (seconds) = 1830.5 \nTotal iterations = 5019\n"
+        "Total analysis time (seconds) = 1800.0\nTransient analysis time = 1799.9\n")
     assert write_record(tmp_path, log) == []
     text = (tmp_path / "record.txt").read_text()
+    assert "vdd=2.2): 150 windows of 1 ns, analysis 30.0 min, elapsed 30.5 min\n" in text
     assert "settled output power: 15.000 dBm" in text
-    assert text.count("target within 0.5 dB, met") == 2
+    assert text.count("(target within 0.5 dB), met") == 2
     assert "idle pair current before the first burst: 42.60 mA (continuous), 43.00 mA (burst)" in text
-    assert "-0.300 dB, target within 0.5 dB, met" in text
+    assert "-0.300 dB (target within 0.5 dB), met" in text
     row = next(line for line in text.splitlines() if "pair current, highest 1 ns" in line)
     assert row.split()[-2:] == ["60.00", "54.00"]
 
@@ -110,7 +114,7 @@ def test_missed_target_is_written_and_does_not_fail(tmp_path):
     log = make_runs(tmp_path, sagging(0.8, 25))
     assert write_record(tmp_path, log) == []
     text = (tmp_path / "record.txt").read_text()
-    assert text.count("-0.800 dB, target within 0.5 dB, missed") == 2
+    assert text.count("-0.800 dB (target within 0.5 dB), missed") == 2
     result = run_cli("burst-record", log, "--run", "continuous:gap=0", "--run", "burst:gap=30",
                      "--corner", "ff_cold", "--temp", "125", "--vdd", "2.2", "--span", "1e-9:61e-9",
                      "--span", "91e-9:151e-9", "--settle", "141e-9:151e-9", "--after", "20e-9",
