@@ -104,8 +104,8 @@ vswr: venv extract
 	exit $$status
 
 # two 60 ns bursts of -2 dbm 30 ns apart beside one unbroken 150 ns tone, at ff_cold moved
-# to 125 c and 2.2 v, judged against the last 10 ns of the unbroken tone; a run that fails
-# is written into build/burst/record.txt and fails the target, a missed burst does not
+# to 125 c and 2.2 v, judged against the last 10 ns of the unbroken tone. A run that fails
+# is written into build/burst/record.txt and fails the target, and a missed burst does not
 BURST_WINDOWS := --span 1e-9:61e-9 --span 91e-9:151e-9 --settle 141e-9:151e-9 --after 20e-9
 
 burst: venv extract

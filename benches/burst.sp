@@ -9,9 +9,9 @@ vrng rsrc board {vdd}
 
 xdut rfin rfout vdd gnd iptat range bazra
 
-* -2 dbm available from 50 ohm from 1 ns, every edge ramped over 10 cycles; the tone
-* turns off at 61 ns and on again gap ns later, and the two edges add up to exactly
-* one when gap is 0, so that run is one unbroken 150 ns tone
+* -2 dbm available from 50 ohm from 1 ns, every edge ramped over 10 cycles. The tone
+* turns off at 61 ns and on again gap ns later. With gap=0 the falling and rising ramps
+* add up to exactly one, so that run is one unbroken 150 ns tone
 .param gap=30
 .param pin_dbm=-2 vpk='2*sqrt(2*50*1e-3*pow(10, pin_dbm/10))'
 .param t_off=61e-9 t_on={61e-9+gap*1e-9}
@@ -40,11 +40,10 @@ let tj_n2 = v(xdut.xcore.xcb.xqn2.t)
 let tj_n3 = v(xdut.xcore.xcb.xqn3.t)
 let tj_n4 = v(xdut.xcore.xcb.xqn4.t)
 
-* means over 0.5 to 1 ns of idle, then over every whole nanosecond of the run, one row
-* each into burst.dat, which stays near 30 kB where the waveforms would take tens of MB.
-* each measure's output goes to /dev/null because signoff would read every one of
-* them as a figure; a window holds exactly 24 cycles, so both tone parts average out
-* their 2f terms
+* 1 ns means into burst.dat (about 30 kB, against tens of MB for the waveforms), after
+* one row over 0.5 to 1 ns of idle. Each measure writes to /dev/null, because signoff
+* would read every printed value as a figure. A window holds exactly 24 cycles, so the
+* 2f terms of both tone parts average out
 echo "time stop tone_i tone_q i_pair v_line tj_p1 tj_p2 tj_p3 tj_p4 tj_n1 tj_n2 tj_n3 tj_n4" > burst.dat
 let start = 0.5n
 let stop = 1n
@@ -67,7 +66,7 @@ while stop <= windows*1n + 1e-15
   let stop = stop + 1n
 end
 
-* analysis and elapsed times beside the windows, kept out of the log for the same reason
+* run times, kept out of the log for the same reason
 rusage all > rusage.txt
 .endc
 .end
