@@ -40,7 +40,7 @@ let tj_n2 = v(xdut.xcore.xcb.xqn2.t)
 let tj_n3 = v(xdut.xcore.xcb.xqn3.t)
 let tj_n4 = v(xdut.xcore.xcb.xqn4.t)
 
-* 1 ns means into burst.dat (about 30 kB, against tens of MB for the waveforms), after
+* 1 ns means into burst.dat (about 18 kB, against tens of MB for the waveforms), after
 * one row over 0.5 to 1 ns of idle. Each measure writes to /dev/null, because signoff
 * would read every printed value as a figure. A window holds exactly 24 cycles, so the
 * 2f terms of both tone parts average out

@@ -989,6 +989,62 @@ and 3 (a lead resistor in series with the fast gate capacitor, or about 1 pF), w
 smaller Miller capacitor on the slow loop to win back the power-up margin. The row
 stays on the pending list with the extracted 2.035.
 
+Bursts
+------
+
+A radar transmitter keys the driver in bursts, so the ``burst`` bench of
+``review/review.toml`` drives -2 dBm from 50 ohm into 50 ohm for 60 ns from 1 ns, turns
+the tone off at 61 ns and on again ``gap`` ns later until 151 ns, each edge ramped over
+10 cycles. With ``gap=0`` the ramps add up to one, and the same deck gives an unbroken
+150 ns tone. ``make burst`` runs both at ff_cold moved to 125 C and 2.2 V, high range,
+on the extracted core, and writes ``build/burst/record.txt``. The deck keeps the time
+step of ``tran_hi`` and ``linehold`` and writes only 1 ns means into ``burst.dat``
+(about 18 kB): the in-phase and quadrature parts of the output against the 24 GHz
+drive, the pair current, the base line and the eight thermal nodes. The output power
+of a window is that of its 24 GHz tone. The idle row covers 0.5 to 1 ns.
+
+The settled output power is the mean in watts of the unbroken run's windows from 141 to
+151 ns. A burst meets its target when every window from 20 ns into it to its end lies
+within 0.5 dB of that value. The pair current and the junction rise of each burst are
+set beside those of the unbroken run over the same times. A run that fails is written
+into the record and fails the target, while a missed burst is only written in.
+
+The run of commit 0d19116 (extracted core, nominal devices) gave these figures. Later
+commits changed only comments in the deck and the layout of the record. The settled
+output power is 14.715 dBm and the idle pair current 42.59 mA in both runs.
+
+=====================================================  ===============  ===============
+figure                                                 burst 1          burst 2
+=====================================================  ===============  ===============
+span                                                   1 to 61 ns       91 to 151 ns
+largest deviation from 14.715 dBm, from 20 ns in       -0.745 dB        -0.156 dB
+target, within 0.5 dB                                  missed           met
+pair current, highest 1 ns, burst and unbroken         86.69, 86.69 mA  58.05, 53.19 mA
+pair current, last ns, burst and unbroken              43.26, 43.26 mA  49.27, 51.86 mA
+highest junction rise, burst and unbroken              51.87, 51.87 K   32.82, 30.23 K
+=====================================================  ===============  ===============
+
+The first burst is the unbroken run's first 60 ns, so its miss is the CB loop's
+settling and not the keying. The pair's current peaks at 86.7 mA from 14 ns (as
+``linehold`` reads it), and the loop then pulls it down to 43.0 mA at 55 ns. The output
+power follows the current from 15.05 dBm at 4 ns to 13.97 dBm at 55 ns, and it crosses
+0.5 dB below the settled value at 45 ns. In the gap the line falls to 0.795 V and the
+pair to 30.3 mA at 63 ns, below its idle current, and it has come back only to 35.2 mA
+at 91 ns. The second burst starts from there and rises to 58.1 mA near 120 ns, with its
+output power 0.16 dB above the settled value at most. Note that the unbroken run had not
+quite settled at 151 ns. Its output fell from 14.731 dBm to 14.698 dBm over the last
+10 ns and its pair current from 52.7 mA to 51.9 mA.
+
+The highest junction rise of either run, 51.9 K in the window from 21 ns, is the first
+peak that ``hog`` reads from 20 to 22 ns. Under steady drive the junctions sit below
+their idle 35.7 K (26.7 K at 61 ns and 30.2 K at most in the unbroken run's last 60 ns),
+because part of the supply power leaves as output power.
+
+The unbroken run took 24.8 CPU-minutes and the burst run 30.0 (``Total analysis time``
+of each run folder's ``rusage.txt``, within 0.1 minute of the elapsed time). The whole
+``make burst`` took 30.2 minutes of wall time and 53.6 CPU-minutes at ``-j 2``
+(``/usr/bin/time``, the extraction included).
+
 Standby current
 ---------------
 
