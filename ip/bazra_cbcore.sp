@@ -64,11 +64,25 @@ xmpb drive vref tail vdd sg13_hv_pmos w=160u l=2u ng=16 as=54.4p ad=30.4p ps=330
 xmna fold fold gnd gnd sg13_hv_nmos w=160u l=2u ng=16 as=54.4p ad=30.4p ps=330.88u pd=166.08u ; gate close to the drive level
 xmnb drive fold gnd gnd sg13_hv_nmos w=160u l=2u ng=16 as=54.4p ad=30.4p ps=330.88u pd=166.08u
 
+* second stage, whose output is the line's set point
+xmns setpoint drive gnd gnd sg13_hv_nmos w=160u l=2u ng=16 as=54.4p ad=30.4p ps=330.88u pd=166.08u ; a copy of xmna on one unit, so drive balances at fold's level
+xmps setpoint pbias vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xcc drive setpoint cap_cmim w=25.8u l=25.8u ; 1 pf miller
+
+* fast line regulator
+* xqfa follows the line and xqfb the set point, and their difference drives xmn2's gate
+xqfa fast_d line_in fast_t gnd npn13G2 Nx=1
+xqfb gate setpoint fast_t gnd npn13G2 Nx=1
+xrft fast_t gnd gnd rppd w=2u l=1.9u ; 280 ohm, 0.4 ma from the 0.1 v that the pair's bias leaves under the line at ff 125 c
+xmpfa fast_d fast_d vdd vdd sg13_hv_pmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u ; short, for a mirror pole above 1 ghz
+xmpfb gate fast_d vdd vdd sg13_hv_pmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u
+xcg lead gate cap_cmim w=36u l=36u ; 2 pf, sets the crossing near 280 mhz, below the line's own pole
+xrl lead gnd gnd rppd w=2u l=2u ; 290 ohm lead, 5 deg more margin than the capacitor alone
+
 * line driver
 xmp3 line_out pbias vdd vdd sg13_hv_pmos w=990u l=2u ng=99 as=195.6p ad=189.6p ps=1079.12u pd=1037.92u ; 49.5 units in rows of 22, 44 and 33 fingers; feeds the shunt and leaves xmn2 enough current for loop gain at ss 1.8 v 125 c with the 5.4 ohm ballasts
-xmn2 line_out drive gnd gnd sg13_hv_nmos w=400u l=0.5u ng=40 as=79p ad=76p ps=435.8u pd=415.2u ; sinks 3.5 ma at ss 125 c under 1 v of gate
-xcc drive line_out cap_cmim w=25.8u l=25.8u ; 1 pf miller
-xmc drive i_cb line_out gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; start-up clamp, off once the line is above about 0.2 v
+xmn2 line_out gate gnd gnd sg13_hv_nmos w=400u l=0.5u ng=40 as=79p ad=76p ps=435.8u pd=415.2u ; sinks 3.5 ma at ss 125 c under 1 v of gate
+xmc gate i_cb line_out gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; start-up clamp, off once the line is above about 0.2 v
 
 * the pair's base conductance turns negative in the low range at 2.2 v and 125 c
 * (avalanche), and without a shunt the loop's dc gain changes sign there. this diode

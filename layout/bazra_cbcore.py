@@ -282,12 +282,12 @@ PAIR = "ABBAABBAABBAABBA"
 FOLD_X, DRIVE_X = -87.3, -85.6
 
 
-def interleave(kind, ng, order, x, y, pitch):
+def interleave(kind, ng, order, x, y, pitch, length="2u"):
     units = []
     for k, letter in enumerate(order):
-        unit = mos(kind, "%du" % (10 * ng), "2u", ng, x + k * pitch, y)
+        unit = mos(kind, "%du" % (10 * ng), length, ng, x + k * pitch, y)
         unit["letter"] = letter
-        unit["strip"] = unit["left"] + 2.53
+        unit["strip"] = unit["left"] + um(length) + 0.53
         units.append(unit)
     return units
 
@@ -439,7 +439,7 @@ for unit in load:
 box("Metal3", FOLD_X - 0.3, load[0]["gate"], FOLD_X + 0.3, P1 + 11.2)
 stack("Metal1", "Metal3", FOLD_X, load[0]["gate"], rows=1)
 
-# drive, with the Miller capacitor over the NMOS rows
+# drive, left along Metal3 to the second stage
 left, right = drains(pair, "B", P1 + 12.1)
 box("Metal2", left, P1 + 11.8, DRIVE_X + 0.3, P1 + 12.4)
 stack("Metal2", "Metal4", DRIVE_X, P1 + 12.1, rows=1)
@@ -448,16 +448,15 @@ stack("Metal2", "Metal4", DRIVE_X, N2 + 11.2, rows=1)
 left, right = drains(load, "B", N2 + 11.2)
 box("Metal2", left, N2 + 10.9, DRIVE_X + 0.3, N2 + 11.5)
 stack("Metal2", "Metal3", -140.0, N2 + 11.2, columns=2, rows=1)
+box("Metal3", -266.5, N2 + 10.9, -139.5, N2 + 11.5)
+
+# gate of xmn2 and the clamp, out to the regulator on Metal5
 stack("Metal1", "Metal4", -140.0, mn2["gate"], rows=1)
-box("Metal3", -140.5, mn2["gate"], -139.5, 0.3)
 stack("Metal2", "Metal4", -119.97, mc["drain"], columns=1, rows=3)
 box("Metal4", -140.0, mn2["gate"] - 0.5, -119.47, mn2["gate"] + 0.5)
 box("Metal4", -120.47, mc["drain"], -119.47, mn2["gate"] + 0.5)
-place("cmim", {"w": "25.8u", "l": "25.8u"}, -150.0, -27.0)
-box("TopMetal1", -156.5, -12.0, -149.0, -8.0)
-stack("Metal3", "TopMetal1", -155.0, -10.0)
-stack("Metal3", "Metal4", -140.0, -10.0)
-box("Metal4", -155.5, -10.5, -140.0, -9.5)
+stack("Metal1", "Metal5", -159.2, mn2["gate"], rows=1)
+box("Metal5", -186.0, mn2["gate"] - 0.5, -158.6, mn2["gate"] + 0.5)
 
 # line_out
 stack("Metal2", "Metal3", -128.0, mn2["drain"])
@@ -470,6 +469,91 @@ box("Metal1", mc["left"], N1 + 8.0 - 0.9, -118.5, N1 + 8.0 - 0.5)
 stack("Metal1", "Metal4", -119.0, N1 + 8.0 - 1.2)
 box("Metal4", -128.5, N1 + 6.3, -119.0, N1 + 7.3)
 stack("Metal3", "Metal4", -128.0, N1 + 6.8)
+
+# set point and fast regulator, left of the spine
+FX = (-210.0, -198.0)   # xqfb on the set point, xqfa on the line
+FY = 18.0
+GATE_X = -214.5
+SET_X = -240.0
+
+# second stage under its Miller capacitor, gnd rail extended
+mns = mos("nmosHV", "160u", "2u", 16, -262.0, N1)
+box("ThickGateOx", -262.27, N1 - 0.52, mns["right"] + 0.27, N1 + 10.52)
+place("ptap1", {"w": "96u", "l": "1u"}, -266.0, BOTTOM + 1.5)
+box("Metal1", -268.0, BOTTOM + 1.3, -168.0, BOTTOM + 3.0)
+for x in (-255.0, -240.0, -228.0):
+    box("Metal1", x, BOTTOM + 3.0, x + 1.0, N1 - 0.5)
+box("Metal1", -266.5, mns["gate"] - 0.16, -261.0, mns["gate"] + 0.16)
+stack("Metal1", "Metal3", -266.0, mns["gate"], rows=1)
+box("Metal3", -266.5, mns["gate"], -265.5, N2 + 11.5)
+place("cmim", {"w": "25.8u", "l": "25.8u"}, -262.0, -27.0)
+stack("Metal3", "TopMetal1", -266.0, -10.0)
+box("TopMetal1", -267.0, -11.0, -261.0, -9.0)
+stack("Metal2", "Metal5", -245.0, mns["drain"], rows=1)
+
+# set point up to the fast pair and the one-unit load
+stack("Metal4", "Metal5", SET_X, -3.0)
+box("Metal4", SET_X - 0.5, -3.0, SET_X + 0.5, 46.6)
+box("Metal4", SET_X - 0.5, FY - 2.05, FX[0] + 0.5, FY - 1.55)
+mps = mos("pmosHV", "20u", "2u", 2, -192.0, P3)
+stack("Metal2", "Metal4", mps["left"] + 2.53, mps["drain"], columns=1, rows=1)
+box("Metal3", mps["left"] + 2.23, mps["drain"] - 0.3, mps["left"] + 2.83, mps["drain"] + 0.3)
+box("Metal4", SET_X - 0.5, mps["drain"] - 0.25, mps["left"] + 2.83, mps["drain"] + 0.25)
+box("Metal1", mps["right"] - 0.5, mps["gate"] - 0.16, X3 + 0.5, mps["gate"] + 0.16)
+
+# fast mirror A B B A beside it, on the pull-up's well and source bar
+fast = interleave("pmosHV", 2, "ABBA", -212.0, P3, 3.0, "0.5u")
+box("ThickGateOx", -212.62, P3 - 0.62, X3, P3 + 10.62)
+box("NWell", -214.0, P3 - 11.0, X3, P3 + 11.4)
+top.shapes(layout.layer(14, 0)).insert(pya.DBox(-212.18, P3 - 0.4, fast[-1]["left"] + 2.17, P3 + 10.4))
+place("ntap1", {"w": "28u", "l": "1u"}, -212.0, P3 - 3.5)
+for x in (-210.0, -196.0, -188.0):
+    box("Metal1", x, P3 - 3.4, x + 1.0, P3 - 0.5)
+box("Metal1", -211.93, P3 - 0.9, X3 + 0.1, P3 - 0.5)
+box("Metal1", -211.7, fast[0]["gate"] - 0.16, -198.0, fast[0]["gate"] + 0.16)
+for unit in fast:
+    if unit["letter"] == "A":
+        diode(unit)
+left, right = drains(fast, "B", P3 + 11.2)
+box("Metal2", GATE_X - 0.5, P3 + 10.9, right, P3 + 11.5)
+
+# fast pair, emitters on one tail resistor
+for x in FX:
+    place("npn13G2", {"Nx": 1}, x, FY)
+    box("Metal1", x - 0.5, FY + 1.01, x + 0.5, FY + 2.6)
+    box("Metal1", x - 0.5, FY - 2.0, x + 0.5, FY - 1.02)
+    stack("Metal1", "Metal4", x, FY - 1.8, rows=1)
+box("Metal2", FX[0], FY - 0.4, FX[1], FY + 0.4)
+place("rppd", {"w": "2u", "l": "1.9u"}, -205.0, 11.0)
+stack("Metal1", "Metal2", -204.0, 13.18, columns=2, rows=1)
+box("Metal2", -204.5, 13.0, -203.5, FY)
+box("Metal1", -204.5, BOTTOM + 3.0, -203.5, 10.87)
+
+# gate: xqfb's collector and the B drains down to the capacitor's Metal5 plate
+box("Metal1", GATE_X - 0.5, FY + 2.0, FX[0] + 0.5, FY + 2.6)
+stack("Metal1", "Metal3", GATE_X, FY + 2.3, rows=1)
+stack("Metal2", "Metal3", GATE_X, P3 + 11.2, rows=1)
+box("Metal3", GATE_X - 0.5, 5.0, GATE_X + 0.5, P3 + 11.5)
+stack("Metal3", "Metal5", GATE_X, 5.0)
+place("cmim", {"w": "36u", "l": "36u"}, -222.0, -27.0)
+
+# fast_d: xqfa's collector up to the mirror's gates
+stack("Metal1", "Metal3", FX[1], FY + 2.3, rows=1)
+box("Metal3", FX[1] - 0.5, FY + 2.3, FX[1] + 0.5, fast[0]["gate"])
+stack("Metal1", "Metal3", FX[1] - 0.5, fast[0]["gate"], rows=1)
+
+# line_in from the slices' bar, under the row and across to xqfa's base
+stack("Metal2", "Metal4", -74.4, LINE_IN[0] + 0.6, rows=1)
+box("Metal4", -74.9, -32.5, -73.9, LINE_IN[0] + 0.6)
+box("Metal4", FX[1] - 0.5, -32.5, -73.9, -31.5)
+box("Metal4", FX[1] - 0.5, -32.5, FX[1] + 0.5, FY - 1.8)
+
+# lead resistor from the top plate to the spine
+place("rppd", {"w": "2u", "l": "2u"}, -185.0, 6.0)
+box("Metal1", -184.98, 1.5, -181.8, 5.87)
+box("Metal1", -184.5, 8.0, -183.5, 10.4)
+stack("Metal1", "TopMetal1", -184.0, 10.0)
+box("TopMetal1", -190.0, 5.0, -183.2, 11.0)
 
 # vdd from the replica collector to the PMOS sources
 stack("Metal1", "Metal3", -83.0, P2 - 0.7, rows=1)
@@ -505,7 +589,11 @@ label("pbias", "Metal3", -112.0, 0.0)
 label("vref", "Metal4", -165.0, P2 - 3.0)
 label("tail", "Metal5", -150.0, 10.0)
 label("fold", "Metal3", FOLD_X, 5.0)
-label("drive", "Metal3", -140.0, 0.0)
+label("drive", "Metal3", -160.0, N2 + 11.2)
+label("setpoint", "Metal4", SET_X, 30.0)
+label("gate", "Metal5", -170.0, mn2["gate"])
+label("fast_d", "Metal3", FX[1], 30.0)
+label("fast_t", "Metal2", -204.0, 15.0)
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
