@@ -962,8 +962,8 @@ diode with its 40 ohm resistor in parallel with ``xmn2``, which the 1 pF Miller
 capacitor turns into a 79 ohm diode at those rates. With 1 uF added on the line (a
 diagnostic only) the ratio fell to 1.24, which is the floor that rectification alone
 sets, so the line must stay within 10 to 15 mV against about 2 mA, 5 ohm or less from
-1 ns to 1 us. Three attempts were made on the schematic (private 40 ns decks and
-``signoff sim ... --schematic``), and none is in the design:
+1 ns to 1 us. Five attempts were made on the schematic (private 40 ns decks and
+``signoff sim ... --schematic``), and attempt 4 is in the design:
 
 1. A fast shunt regulator. The error amplifier's inputs were swapped so that its
    output became a set point at the line's level (4 pF to ``gnd``), and an npn13G2
@@ -980,14 +980,82 @@ sets, so the line must stay within 10 to 15 mV against about 2 mA, 5 ohm or less
    the output power at ss_cold moved from 10.86 to 10.64 dBm, and the pair's power-up
    settling at ss_cold rose from 702 ns to 975 ns against its 1000 ns limit.
 
-In attempts 2 and 3 the replica holds its reference. The present loop has so little
-gain that the replica runs 8% above its 0.875 mA at tt and 15% above at ff, 125 C and
-2.2 V, so holding it lowers the idle pair current by 7 to 10% and raises every ratio.
-The first peak comes within 1.5 ns of the drive's start, where the line's open
-impedance (about 60 ohm near 200 MHz) rules. The next attempt lies between attempts 2
-and 3 (a lead resistor in series with the fast gate capacitor, or about 1 pF), with a
-smaller Miller capacitor on the slow loop to win back the power-up margin. The row
-stays on the pending list with the extracted 2.035.
+4. The error amplifier unchanged, with a second stage (``xmns``, a copy of ``xmna``,
+   loaded by one pbias unit ``xmps``) driving the set point, and the 1 pF Miller
+   capacitor ``xcc`` moved to span that stage. The fast pair is two npn13G2 with
+   Nx=1 on a 280 ohm tail (``xrft``, about 0.4 mA at ff, 125 C and 2.2 V), with a
+   mirror of two 40 um HV PMOS 0.5 um long. The gate node carries 2 pF in series with
+   290 ohm (``xcg``, ``xrl``). The line read 0.045, 3.8, 19.7 and 34.1 ohm at 1, 10,
+   100 and 200 MHz, with a peak of 45 ohm near 400 MHz. The ratio read 1.345 (38.5 mA
+   idle, 51.7 mA in the window from 1.8 ns), 6.6 CPU-minutes. With 1.44 pF on the gate
+   it read 1.339, but the CB loop's margin fell to 51 deg at ff_cold and 2.2 V. With
+   160 ohm in place of 290 ohm the margin was 55 deg against 60 deg.
+5. Attempt 4 with a 190 ohm tail (about 0.6 mA) and 2.9 pF on the gate read 1.335 at a
+   margin of 67 deg, and attempt 4 with a 2 pF Miller capacitor read 1.346. Neither
+   moves the ratio by more than 1%, so attempt 4 is kept as the smaller circuit.
+
+Attempts 4 and 5 ran on the schematic at ff, 125 C and 2.2 V, in the working tree
+of commit 9b649f3 before ``xcg``'s terminals were swapped for LVS (the same circuit).
+The schematic of commit d12427a read 1.850 in the same bench (5.9 CPU-minutes).
+In attempt 4 the pair's current rises to 51.5 mA within 1 ns of the drive, stays near
+50 mA with the line 3.5 mV above idle, and falls to 48.2 mA by 40 ns. The replica now
+holds its reference, which lowers the idle pair current by about 9% at that corner.
+
+Attempt 4 is now in the design and is drawn left of the spine (commit 9b649f3). On
+its extracted core the ``linehold`` bench reads 1.347 (38.5 mA idle, 51.9 mA peak,
+line 815 mV idle and 825 mV at the peak), 6.3 CPU-minutes. The figures of the other
+benches are in the next section.
+
+Fast line regulator
+-------------------
+
+The regulator of attempt 4 changes the rows below as follows. Schematic figures compare
+commit d12427a with the working tree of attempt 4, and extracted figures come from the
+drawn core of commit 9b649f3 (``make extract``). The loop margins give the lowest of
+both ranges and both supplies; the CE loop still sets ``bias_pm`` at 60.1 deg (ff_cold).
+
+==========================================  ================  ================  ==============
+row, corner                                 d12427a, schem.   attempt 4, schem. 9b649f3, extr.
+==========================================  ================  ================  ==============
+``line_hold``, ff, 125 C, 2.2 V              1.850             1.345             1.347
+CB loop margin, tt                           (not run)         70.5 deg          72.8 deg
+CB loop margin, ss_cold                      (not run)         72.8 deg          74.7 deg
+CB loop margin, ss_hot                       (not run)         83.9 deg          84.6 deg
+CB loop margin, ff_cold                      (not run)         60.5 deg          63.6 deg
+pair power-up, tt                            (not run)         576 ns            579 ns
+pair power-up, ss_cold                       702 ns            668 ns            670 ns
+pair power-up, ss_hot                        (not run)         496 ns            492 ns
+pair power-up, ff_cold                       571 ns            735 ns            743 ns
+output power, tt                             13.01 dBm         12.84 dBm         13.31 dBm
+output power, ss_cold                        10.86 dBm         10.74 dBm         (not run)
+DC power driven, tt                          114.1 mW          112.5 mW          112.1 mW
+S21 at 24 GHz, ss_hot                        15.57 dB          15.47 dB          (not run)
+supply Q, tt                                 1.17              0.89              (not run)
+junction rise, ff, 125 C, 2.2 V, nominal     48.7 K            32.1 K            (not run)
+==========================================  ================  ================  ==============
+
+The CPU time of one run is about 10 s for ``loop`` (both supplies), 7 to 11 s for
+``powerup``, 3 minutes for ``tran_hi`` at each supply, 2 s for ``sp_hi`` and
+``supply``, and 3.7 minutes for ``hog`` without samples. Into 2:1 at 60 degrees, ff,
+125 C and 2.2 V (``vswr``, extracted core of commit 9b649f3, 1.8 CPU-minutes) the
+pair carries 45.8 mA and the junction rise reads 26.4 K against the 129 mA and 71.5 K
+on the pending list. The pair's VCB there reads 3.70 V, still above its 3.5 V limit,
+because that row depends on the output balun.
+
+The combined CB loop has a phase dip to about -224 deg near 3 MHz, where its gain is
+near 280, because the set point's path through the error amplifier crosses unity near
+30 MHz, above the pole of the fast gate node. It is conditionally stable only. Every
+power-up and drive transient above settled without ringing. The ``loop`` bench prints
+the CB margin wrapped by 360 deg at some corners (423.6 deg for 63.6 deg at ff_cold and
+2.2 V), so such a figure must be read less 360 deg.
+
+Three failures were met while building it. The first regulator had no capacitor on its
+gate and peaked at 89 ohm near 500 MHz with 5 deg of margin, so the 2 pF lead network
+was added. LVS first found the gate on the bottom plate of ``xcg``, while the kit
+takes the first terminal as the top plate, so the netlist now names ``lead`` first (the
+same capacitor). DRC found a TopMetal1 notch where the lead's strap met the capacitor's
+plate, which is inset 0.36 um, and a Metal3 pad below its minimum area under a single
+via, and both were widened.
 
 Standby current
 ---------------

@@ -77,7 +77,7 @@ xrft fast_t gnd gnd rppd w=2u l=1.9u ; 280 ohm, 0.4 ma from the 0.1 v that the p
 xmpfa fast_d fast_d vdd vdd sg13_hv_pmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u ; short, for a mirror pole above 1 ghz
 xmpfb gate fast_d vdd vdd sg13_hv_pmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u
 xcg lead gate cap_cmim w=36u l=36u ; 2 pf, sets the crossing near 280 mhz, below the line's own pole
-xrl lead gnd gnd rppd w=2u l=2u ; 290 ohm lead, 5 deg more margin than the capacitor alone
+xrl lead gnd gnd rppd w=2u l=2u ; 290 ohm lead, 5 deg more margin than 160 ohm
 
 * line driver
 xmp3 line_out pbias vdd vdd sg13_hv_pmos w=990u l=2u ng=99 as=195.6p ad=189.6p ps=1079.12u pd=1037.92u ; 49.5 units in rows of 22, 44 and 33 fingers; feeds the shunt and leaves xmn2 enough current for loop gain at ss 1.8 v 125 c with the 5.4 ohm ballasts
