@@ -22,6 +22,8 @@ vinj_cb line_in line_out dc 0 ac 0
 iinj_cb gnd line_out dc 0 ac 0
 
 .control
+* the phase is unwrapped from 1 khz, where it may start a turn away, so each margin
+* is taken back into -180 to 180 degrees
 set pms = ( )
 foreach range hi lo
 
@@ -32,7 +34,7 @@ foreach range hi lo
   let tph = 180/pi*cph(t)
   meas ac fu when tmag=1 fall=1
   meas ac ph find tph at=fu
-  let pm = 180 + ph
+  let pm = 180 + ph - 360*floor((360 + ph)/360)
   echo "pm_ce_{$range}_deg = $&pm"
   set pms = ( $pms $&pm )
   alter iinj_ce acmag = 0
@@ -44,7 +46,7 @@ foreach range hi lo
   let tph = 180/pi*cph(t)
   meas ac fu when tmag=1 fall=1
   meas ac ph find tph at=fu
-  let pm = 180 + ph
+  let pm = 180 + ph - 360*floor((360 + ph)/360)
   echo "pm_cas_{$range}_deg = $&pm"
   set pms = ( $pms $&pm )
   alter iinj_cas acmag = 0
@@ -63,7 +65,7 @@ foreach range hi lo
   let tph = 180/pi*cph(t)
   meas ac fu when tmag=1 fall=1
   meas ac ph find tph at=fu
-  let pm = 180 + ph
+  let pm = 180 + ph - 360*floor((360 + ph)/360)
   echo "pm_cb_{$range}_deg = $&pm"
   set pms = ( $pms $&pm )
   alter iinj_cb acmag = 0
