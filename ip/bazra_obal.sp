@@ -1,5 +1,9 @@
 * output balun: centre-tapped primary on the collectors, secondary into the 50 ohm port
-.subckt bazra_obal c_p c_n vdd out gnd lph=100p ls=150p lf=50p wcp=5.5u wcs=10.6u wtr=14.2u kw=0.8 kh=0.5
+.subckt bazra_obal c_p c_n vdd out gnd lph=83.33p ls=150p lf=50p wcp=5.5u wcs=10.6u wtr=14.4u kw=0.8 kh=0.8
+* kh 0.8 (was 0.5) with lph 83.33 ph (was 100) keeps the whole primary at 300 ph and
+* leaves each half 17 ph for common mode, so the collectors' common mode no longer
+* resonates near 3f. wtr 14.4 um (was 14.2) holds the balun's own 48 ghz common mode
+* at ff_cold below its old value.
 .param w0='2*3.14159265*24e9'
 
 * whole primary and the coupling of each half to the secondary
@@ -26,13 +30,13 @@ cen c_n gnd 10f
 ceo out gnd 10f
 
 * centre-tap trap
-* each half keeps lph (1 - kh) for common mode, which with the collector capacitance
-* resonates near 2f. the centre tap is fed from vdd through lf and held capacitive at
-* 48 ghz by its own cap, so the collectors' common mode is series-resonant near 2f.
+* each half keeps lph (1 - kh) for common mode in series with the collector wire. the
+* centre tap is fed from vdd through lf and held capacitive at 48 ghz by its own cap,
+* so the collectors' common mode is series-resonant near 2f.
 * the rsil across lf damps the centre tap's own resonance near 30 ghz.
 lf1 vdd fa {lf}
 rf1 fa ct {rf}
-xrfd vdd ct gnd rsil w=2u l=4.5u ; about 20 ohm
+xrfd vdd ct gnd rsil w=2u l=18u ; about 80 ohm (was 20), halves the collectors' common mode at 2f
 xctr ct tret cap_cmim w={wtr} l={wtr} ; 0.3 pf
 ltret tret gnd 20p
 
