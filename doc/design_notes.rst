@@ -989,6 +989,103 @@ and 3 (a lead resistor in series with the fast gate capacitor, or about 1 pF), w
 smaller Miller capacitor on the slow loop to win back the power-up margin. The row
 stays on the pending list with the extracted 2.035.
 
+CB pair under load mismatch
+---------------------------
+
+The ``mismatch_vcb_pair`` row holds the CB pair's peak collector-base voltage into a
+2:1 load at 30, 60 and 90 degrees (-2 dBm in, ff_cold, 2.2 V) to 3.5 V. On the
+extracted core it read 3.509, 3.668 and 3.484 V at -40 C (``make vswr`` on commit
+c981736), and a single ``vswr`` run on commit d12427a read the same 3.668 V at 60
+degrees. Into 50 ohm the pair peaks at 2.74 V at worst.
+
+Into the 60 degree load the collectors swing so far that the pair saturates, the
+collector falling to 0.89 V below the base in each cycle. The record of the worst
+device over the last nanosecond held, about its mean of 1.20 V, 2.21 V at 24 GHz,
+0.41 V at 48 GHz (in phase on both collectors, so common mode) and 0.36 V at 72 GHz.
+Into 50 ohm the 48 GHz common mode at the collectors is only 56 mV (``tran_hi`` at
+tt). The saturating pair drives the harmonics, so their terminations set the crest.
+Without the 48 GHz term the same record would peak 0.29 V lower. Two resonances made
+it worse. The 61 pH collector wires sit in series with the centre-tap trap, so the
+collectors saw about two and a half times the balun bench's 48 GHz common mode (a
+private AC deck of the balun, the wires and 42 fF a collector). The wires, each
+primary half's 50 pH of common-mode inductance and the collector capacitance also
+formed a parallel common-mode resonance close to 72 GHz. The core drives its two
+sides slightly unequally, so part of its 72 GHz current is common mode, and the n
+side read 0.12 V more of it than the p side.
+
+Three attempts were made in ``bazra_obal``. Attempt 1 ran in a private copy of the
+60 degree ``vswr`` deck, and attempts 2 and 3 ran as ``signoff sim signoff/bazra.toml
+vswr --corner ff_cold --samples 0 --at phase=30,60,90 --at temp=-40 --at vdd=2.2 -j 2``.
+Every run used the extracted core. Attempt 2 ran on the tree of commit d12427a with
+its values edited in, and attempt 3 on the circuit of commit ba4cd62.
+
+#. The trap's damping rsil went from 4.5 um to 18 um long (20 to about 80 ohm) and the
+   trap capacitor from 14.2 um to 13.5 um square. The collectors' common mode at
+   48 GHz fell by half, and the 60 degree peak read 3.604 V. The 72 GHz common mode
+   rose instead, and the n side's 72 GHz term grew to 0.44 V. The other rows were not
+   run for it.
+#. The 80 ohm rsil of attempt 1 was kept with the trap at 14.2 um, and the primary
+   halves were coupled at 0.8 instead of 0.5, each half 83.33 pH instead of 100 pH.
+   The whole primary stays 300 pH and its coupling to the secondary stays 0.8, so the
+   differential mode does not change. Each half keeps 17 pH instead of 50 pH for
+   common mode, so the 72 GHz resonance moves clear of 3f. A coupling of 0.7, run
+   in a private copy first, read 3.442 V at 60 degrees. The ``balun`` bench's common
+   mode at 48 GHz rose from 11.16 to 11.85 ohm at ff_cold.
+#. Attempt 2 with the trap at 14.4 um square, which brings that figure to 10.83 ohm.
+   This is now the design (commit ba4cd62).
+
+=======================================  ===========  ===========  ===========  =============
+circuit, -40 C                           30 degrees   60 degrees   90 degrees   load power
+=======================================  ===========  ===========  ===========  =============
+as before (c981736, d12427a at 60)       3.509 V      3.668 V      3.484 V      14.78 dBm
+1: trap rsil 80 ohm, trap 13.5 um        not run      3.604 V      not run      14.86 dBm
+2: halves at k = 0.8, trap 14.2 um       3.236 V      3.371 V      3.269 V      14.92 dBm
+3: as 2, trap 14.4 um                    3.240 V      3.369 V      3.259 V      14.88 dBm
+=======================================  ===========  ===========  ===========  =============
+
+The load power column gives the lowest of the phases run. In attempt 3 the worst
+device's 48 GHz term at 60 degrees is 0.21 V and its 72 GHz term 0.40 V, now near
+150 degrees from the fundamental's crest, so it lowers the peak. The peak falls at
+about 4.2 ns, just after the drive's ramp, and eases to 3.337 V by the last
+nanosecond. The cascode's peak VCB into 2:1 reads at most 2.750 V and Q1's peak VCE
+0.873 V.
+
+At 125 C (``--at temp=125``, same commit) the pair peaks at 2.992, 3.178 and 3.181 V
+at 30, 60 and 90 degrees, against 3.175, 3.288 and 3.269 V before (``make vswr`` on
+commit c981736). The junction rise there reads 60.2 to 60.7 K against the 60 K of
+``mismatch_tj``, against 68.1 to 71.5 K before, and the pair's current under drive
+108.7 mA at most. That row follows the CB base line, which the balun does not set.
+
+Single-bench runs on the extracted core (``--samples 0``) checked every row that the
+balun can move. The differential mode is unchanged, and the gain peak at tt stays at
+24 GHz.
+
+=============================================  ============  ===========  ===========  ===========
+figure, worst corner                           limit         before       attempt 2    attempt 3
+=============================================  ============  ===========  ===========  ===========
+S21 at 24 GHz, high range (ss_hot)             at least 12   15.303 dB    15.303 dB    15.303 dB
+S21 at 24 GHz, low range (ss_hot)              at least 8    13.604 dB    13.604 dB    13.604 dB
+Rollett K, high range (ss_hot)                 above 1       141.55       141.44       141.44
+B1, lowest of both ranges (ss_cold)            above 0       0.1938       0.1938       0.1938
+S21 spread, -40 to 125 C (ss_cold)             at most 3     1.255 dB     1.255 dB     1.255 dB
+output power, -2 dBm in (ss_cold)              at least 8    10.662 dBm   10.670 dBm   10.670 dBm
+DC power at 2.0 V, driven (tt)                 at most 120   113.86 mW    113.76 mW    113.78 mW
+CB devices' peak VCB at 2.2 V (tt)             at most 3.5   2.508 V      2.525 V      2.523 V
+cascode Q2 peak VCB at 2.2 V (tt)              at most 3.5   1.853 V      1.853 V      1.855 V
+Q1 peak VCE at 2.2 V (ss_cold)                 at most 1.5   0.688 V      0.688 V      0.688 V
+output balun loss (ff_cold)                    at most 1.2   1.1045 dB    1.1045 dB    1.1045 dB
+balun common mode at 48 GHz (ff_cold)          at most 20    11.16 ohm    11.85 ohm    10.83 ohm
+slowest CB common-mode ring Q (tt)             at most 20    8.42         5.02         5.07
+CB pair peak VCB, +4 dBm in (ff_cold)          at most 3.5   2.938 V      2.965 V      2.960 V
+=============================================  ============  ===========  ===========  ===========
+
+The benches ran at tt, ss_cold, ss_hot and ff_cold (``sp_hi``, ``sp_lo``, ``spread``,
+``balun``), tt and ss_cold (``tran_hi``), tt (``cmkick``) and ff_cold (``overdrive``).
+The slowest common-mode ring is now the centre tap's own near 28 GHz, where it had
+been one near 55 GHz. The CPU time a run was about 160 to 190 s for ``vswr``, 80 s for
+``tran_hi``, 90 s for ``overdrive`` and 13 s for ``cmkick``. The four small-signal
+benches took 29 CPU-seconds together at the four corners.
+
 Standby current
 ---------------
 
