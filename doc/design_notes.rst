@@ -1050,6 +1050,11 @@ about 4.2 ns, just after the drive's ramp, and eases to 3.337 V by the last
 nanosecond. The cascode's peak VCB into 2:1 reads at most 2.750 V and Q1's peak VCE
 0.873 V.
 
+The row reads only 30, 60 and 90 degrees, so the phases either side were run once on
+commit ba4cd62 as well. The pair peaks at 3.147 V at 0 degrees, 2.993 V at 120 and
+2.997 V at 330, against 3.136, 2.988 and 2.912 V before (``make vswr`` on commit
+c981736), so the worst phase stays at 60 degrees.
+
 At 125 C (``--at temp=125``, same commit) the pair peaks at 2.992, 3.178 and 3.181 V
 at 30, 60 and 90 degrees, against 3.175, 3.288 and 3.269 V before (``make vswr`` on
 commit c981736). The junction rise there reads 60.2 to 60.7 K against the 60 K of
