@@ -965,16 +965,16 @@ with a period near 110 ns. The line runs away for about 15 ns before the loop tu
 it, which reads as the slices' outward base current growing with the line faster than
 the shunt's current does; the base current itself was not recorded in these runs.
 
-=================================================  ==========  ===========  ==========
-core (private copies on the ff, 125 C, 2.2 V deck)   first peak  after it     at 150 ns
-=================================================  ==========  ===========  ==========
-de9df14, 3.2 ohm ballast, 51 ohm shunt, 38 units   121 mA      34 mA        38 mA, 2nd peak 104
-5.4 ohm ballast, 51 ohm shunt, 38 units            97 mA       39 mA        52 mA, 2nd peak 67
-0cce76d, 5.4 ohm, 51 ohm shunt, 44 units           96 mA       40 mA        45 mA, 2nd peak 67
-5.4 ohm, 40 ohm shunt, 49.5 units                  86 mA       44 mA        53 mA, settled
-same with a 0.5 pF Miller capacitor                92 mA       42 mA        49 mA, 2nd peak 65
-5.4 ohm, 30 ohm shunt, 55 units                    75 mA       49 mA        53 mA, settled
-=================================================  ==========  ===========  ==========
+==================================================  ==========  ========  ===================
+core (private copies on the ff, 125 C, 2.2 V deck)  first peak  after it  at 150 ns
+==================================================  ==========  ========  ===================
+de9df14, 3.2 ohm ballast, 51 ohm shunt, 38 units    121 mA      34 mA     38 mA, 2nd peak 104
+5.4 ohm ballast, 51 ohm shunt, 38 units             97 mA       39 mA     52 mA, 2nd peak 67
+0cce76d, 5.4 ohm, 51 ohm shunt, 44 units            96 mA       40 mA     45 mA, 2nd peak 67
+5.4 ohm, 40 ohm shunt, 49.5 units                   86 mA       44 mA     53 mA, settled
+same with a 0.5 pF Miller capacitor                 92 mA       42 mA     49 mA, 2nd peak 65
+5.4 ohm, 30 ohm shunt, 55 units                     75 mA       49 mA     53 mA, settled
+==================================================  ==========  ========  ===================
 
 The 40 ohm shunt (``xrsh`` 0.5 um long instead of 0.75 um) with a 49.5-unit pull-up
 (``xmp3`` 990 um in rows of 22, 44 and 33 fingers) was the first to settle: after the
@@ -1063,25 +1063,25 @@ commit d12427a with the working tree of attempt 4, and extracted figures come fr
 drawn core of commit 9b649f3 (``make extract``). The loop margins give the lowest of
 both ranges and both supplies; the CE loop still sets ``bias_pm`` at 60.1 deg (ff_cold).
 
-==========================================  ================  ================  ==============
-row, corner                                 d12427a, schem.   attempt 4, schem. 9b649f3, extr.
-==========================================  ================  ================  ==============
-``line_hold``, ff, 125 C, 2.2 V              1.850             1.345             1.347
-CB loop margin, tt                           (not run)         70.5 deg          72.8 deg
-CB loop margin, ss_cold                      (not run)         72.8 deg          74.7 deg
-CB loop margin, ss_hot                       (not run)         83.9 deg          84.6 deg
-CB loop margin, ff_cold                      (not run)         60.5 deg          63.6 deg
-pair power-up, tt                            (not run)         576 ns            579 ns
-pair power-up, ss_cold                       702 ns            668 ns            670 ns
-pair power-up, ss_hot                        (not run)         496 ns            492 ns
-pair power-up, ff_cold                       571 ns            735 ns            743 ns
-output power, tt                             13.01 dBm         12.84 dBm         13.31 dBm
-output power, ss_cold                        10.86 dBm         10.74 dBm         (not run)
-DC power driven, tt                          114.1 mW          112.5 mW          112.1 mW
-S21 at 24 GHz, ss_hot                        15.57 dB          15.47 dB          (not run)
-supply Q, tt                                 1.17              0.89              (not run)
-junction rise, ff, 125 C, 2.2 V, nominal     48.7 K            32.1 K            (not run)
-==========================================  ================  ================  ==============
+========================================  ===============  =================  ==============
+row, corner                               d12427a, schem.  attempt 4, schem.  9b649f3, extr.
+========================================  ===============  =================  ==============
+``line_hold``, ff, 125 C, 2.2 V           1.850            1.345              1.347
+CB loop margin, tt                        (not run)        70.5 deg           72.8 deg
+CB loop margin, ss_cold                   (not run)        72.8 deg           74.7 deg
+CB loop margin, ss_hot                    (not run)        83.9 deg           84.6 deg
+CB loop margin, ff_cold                   (not run)        60.5 deg           63.6 deg
+pair power-up, tt                         (not run)        576 ns             579 ns
+pair power-up, ss_cold                    702 ns           668 ns             670 ns
+pair power-up, ss_hot                     (not run)        496 ns             492 ns
+pair power-up, ff_cold                    571 ns           735 ns             743 ns
+output power, tt                          13.01 dBm        12.84 dBm          13.31 dBm
+output power, ss_cold                     10.86 dBm        10.74 dBm          (not run)
+DC power driven, tt                       114.1 mW         112.5 mW           112.1 mW
+S21 at 24 GHz, ss_hot                     15.57 dB         15.47 dB           (not run)
+supply Q, tt                              1.17             0.89               (not run)
+junction rise, ff, 125 C, 2.2 V, nominal  48.7 K           32.1 K             (not run)
+========================================  ===============  =================  ==============
 
 The CPU time of one run is about 10 s for ``loop`` (both supplies), 7 to 11 s for
 ``powerup``, 3 minutes for ``tran_hi`` at each supply, 2 s for ``sp_hi`` and
