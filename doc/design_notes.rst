@@ -1264,6 +1264,91 @@ been one near 55 GHz. The CPU time a run was about 160 to 190 s for ``vswr``, 80
 ``tran_hi``, 90 s for ``overdrive`` and 13 s for ``cmkick``. The four small-signal
 benches took 29 CPU-seconds together at the four corners.
 
+Load-mismatch record
+--------------------
+
+``make vswr`` runs the ``vswr`` bench into a 2:1 load at twelve phases 30 degrees
+apart, at ff_cold and at ff_cold moved to 125 C, both at 2.2 V, -2 dBm in, high range,
+on the extracted core, and writes ``build/vswr/record.txt``. Each load is the bench's own
+resistor in series with an inductor or capacitor at 24 GHz. Peaks are read between
+samples by a parabola through each crest, the load power is the 24 GHz power into the
+resistor, and the pair current, line voltage and junction rise are read over the last
+nanosecond of the 12 ns run. No run failed in either record.
+
+The record of the final design (commit 58b4965, with the damped cascode base, the fast
+line regulator drawn and the output balun of attempt 3) took 3017 CPU-seconds and 28.1
+minutes of wall time at ``-j 3`` beside a whole run. Every row is met, and the worst
+phase stays at 60 degrees at both temperatures, so the rows keep 30, 60 and 90 degrees.
+
+========  ===========  ============  ===============  ==========  ==========  =========  ========  ========  ===========
+temp (C)  phase (deg)  pair VCB (V)  cascode VCB (V)  Q1 VCE (V)  load (dBm)  pair (mA)  line (V)  rise (K)  supply (mW)
+========  ===========  ============  ===============  ==========  ==========  =========  ========  ========  ===========
+-40       0            3.157         1.946            0.666       14.89       44.3       0.913     23.4      126.3
+-40       30           3.201         1.932            0.669       14.87       42.3       0.911     22.0      121.8
+-40       60           3.362         1.982            0.670       14.88       41.7       0.910     21.3      120.4
+-40       90           3.271         2.036            0.668       14.93       42.9       0.912     21.6      123.2
+-40       120          3.004         2.060            0.661       13.87       43.0       0.914     24.5      123.7
+-40       150          2.650         2.032            0.660       12.83       42.7       0.913     26.9      123.0
+-40       180          2.368         2.006            0.660       12.13       42.5       0.913     28.4      122.7
+-40       210          2.182         1.989            0.660       11.84       42.6       0.913     29.2      123.0
+-40       240          2.120         1.976            0.661       11.96       43.0       0.914     29.3      123.7
+-40       270          2.243         1.971            0.662       12.47       43.5       0.914     28.8      124.9
+-40       300          2.584         1.974            0.663       13.35       44.3       0.914     27.4      126.7
+-40       330          2.985         1.986            0.664       14.46       45.2       0.914     25.1      128.6
+125       0            3.201         1.976            0.741       14.76       50.6       0.817     30.0      156.4
+125       30           3.260         1.951            0.755       14.74       47.0       0.815     27.9      148.2
+125       60           3.424         1.975            0.768       14.79       46.2       0.814     27.3      146.4
+125       90           3.316         2.049            0.769       14.94       48.5       0.816     28.2      151.5
+125       120          3.195         2.134            0.737       14.65       51.9       0.819     30.4      159.5
+125       150          2.817         2.094            0.732       13.53       50.7       0.819     32.4      157.3
+125       180          2.505         2.055            0.731       12.73       49.2       0.818     33.5      154.0
+125       210          2.299         2.028            0.730       12.36       48.6       0.818     34.1      152.4
+125       240          2.258         2.013            0.731       12.43       48.7       0.818     34.1      152.6
+125       270          2.377         2.007            0.730       12.89       49.5       0.818     33.7      154.4
+125       300          2.705         2.013            0.731       13.74       51.2       0.819     32.8      158.2
+125       330          3.084         2.016            0.733       14.60       52.9       0.819     31.7      161.9
+========  ===========  ============  ===============  ==========  ==========  =========  ========  ========  ===========
+
+The pair's peak VCB is highest at 60 degrees, 3.362 V at -40 C and 3.424 V at 125 C
+against 3.5 V. The pair's current into 2:1 at 125 C is 46 to 53 mA at every phase and
+the junction rise at most 34.1 K (240 degrees), where the first record read up to
+129.8 mA and 71.5 K. The output power in the load is lowest near 210 degrees
+(11.84 dBm) and at least 14.74 dBm at the rows' phases. The cascode's peak VCB fell from
+2.67 to 2.88 V to 1.93 to 2.06 V at -40 C, because the first record carried the
+cascode's ring near 160 GHz (section Cascode oscillation near 160 GHz).
+
+The first record (extracted core of commit c981736, before all three fixes) is kept for
+comparison. It took 3354 CPU-seconds.
+
+========  ===========  ============  ===============  ==========  ==========  =========  ========  ========  ===========
+temp (C)  phase (deg)  pair VCB (V)  cascode VCB (V)  Q1 VCE (V)  load (dBm)  pair (mA)  line (V)  rise (K)  supply (mW)
+========  ===========  ============  ===============  ==========  ==========  =========  ========  ========  ===========
+-40       0            3.136         2.802            0.887       14.81       44.7       0.922     23.2      126.9
+-40       30           3.509         2.713            0.868       14.78       41.6       0.914     20.7      119.8
+-40       60           3.668         2.671            0.849       14.78       40.9       0.912     19.8      118.1
+-40       90           3.484         2.759            0.844       14.89       44.4       0.923     21.9      126.4
+-40       120          2.988         2.874            0.877       13.89       44.0       0.922     24.6      125.3
+-40       150          2.625         2.882            0.896       12.67       42.3       0.916     26.5      121.4
+-40       180          2.345         2.879            0.908       11.88       41.4       0.912     27.6      119.2
+-40       210          2.154         2.861            0.910       11.54       41.1       0.910     28.2      118.5
+-40       240          2.082         2.852            0.911       11.66       41.4       0.910     28.3      119.2
+-40       270          2.180         2.855            0.911       12.24       42.4       0.912     28.0      121.4
+-40       300          2.522         2.839            0.901       13.28       44.1       0.917     26.9      125.4
+-40       330          2.912         2.853            0.891       14.55       46.3       0.924     25.0      130.5
+125       0            2.972         2.085            0.707       13.35       108.6      0.931     61.5      286.9
+125       30           3.175         2.116            0.715       12.93       121.7      0.950     68.1      316.3
+125       60           3.288         2.195            0.731       12.83       129.1      0.960     71.5      332.7
+125       90           3.269         2.334            0.760       13.11       129.8      0.961     71.5      334.3
+125       120          3.058         2.523            0.800       13.73       120.7      0.948     66.2      313.6
+125       150          2.617         2.430            0.771       13.94       89.6       0.900     51.2      243.8
+125       180          2.462         2.190            0.723       12.95       57.4       0.843     37.2      171.6
+125       210          2.284         2.105            0.711       12.40       51.0       0.828     35.3      157.2
+125       240          2.252         2.076            0.707       12.45       50.6       0.827     35.1      156.3
+125       270          2.407         2.094            0.709       13.09       54.8       0.836     36.0      165.8
+125       300          2.669         2.156            0.719       14.02       77.6       0.880     45.4      217.3
+125       330          2.759         2.117            0.712       13.88       95.1       0.910     54.3      256.5
+========  ===========  ============  ===============  ==========  ==========  =========  ========  ========  ===========
+
 Standby current
 ---------------
 
