@@ -1,9 +1,8 @@
 * output balun: centre-tapped primary on the collectors, secondary into the 50 ohm port
 .subckt bazra_obal c_p c_n vdd out gnd lph=83.33p ls=150p lf=50p wcp=5.5u wcs=10.6u wtr=14.4u kw=0.8 kh=0.8
-* kh 0.8 (was 0.5) with lph 83.33 ph (was 100) keeps the whole primary at 300 ph and
-* leaves each half 17 ph for common mode, so the collectors' common mode no longer
-* resonates near 3f. wtr 14.4 um (was 14.2) holds the balun's own 48 ghz common mode
-* at ff_cold below its old value.
+* tight halves (kh 0.8, lph 83.33 ph) keep the whole primary at 300 ph and leave each
+* half 17 ph for common mode, so the collectors' common mode does not resonate near 3f
+* under a 2:1 load. the primary must be drawn interleaved to reach that coupling
 .param w0='2*3.14159265*24e9'
 
 * whole primary and the coupling of each half to the secondary
@@ -36,7 +35,7 @@ ceo out gnd 10f
 * the rsil across lf damps the centre tap's own resonance near 30 ghz.
 lf1 vdd fa {lf}
 rf1 fa ct {rf}
-xrfd vdd ct gnd rsil w=2u l=18u ; about 80 ohm (was 20), halves the collectors' common mode at 2f
+xrfd vdd ct gnd rsil w=2u l=18u ; about 80 ohm, halves the collectors' common mode at 2f
 xctr ct tret cap_cmim w={wtr} l={wtr} ; 0.3 pf
 ltret tret gnd 20p
 
