@@ -1126,8 +1126,32 @@ within 0.5 dB of that value. The pair current and the junction rise of each burs
 set beside those of the unbroken run over the same times. A run that fails is written
 into the record and fails the target, while a missed burst is only written in.
 
-The run of commit 0d19116 (extracted core, nominal devices) gave these figures. Later
-commits changed only comments in the deck and the layout of the record. The settled
+The record of the final design (commit 58b4965, the fast line regulator drawn, the
+damped cascode base and the output balun of the load-mismatch fix; extracted core,
+nominal devices) meets the target in both bursts. The settled output power is
+14.583 dBm and the idle pair current 38.53 mA in both runs.
+
+=====================================================  ===============  ===============
+figure                                                 burst 1          burst 2
+=====================================================  ===============  ===============
+span                                                   1 to 61 ns       91 to 151 ns
+largest deviation from 14.583 dBm, from 20 ns in       +0.081 dB        +0.111 dB
+target, within 0.5 dB                                  met              met
+pair current, highest 1 ns, burst and unbroken         52.15, 52.15 mA  51.95, 48.11 mA
+pair current, last ns, burst and unbroken              47.84, 47.84 mA  47.76, 48.03 mA
+highest junction rise, burst and unbroken              32.24, 32.24 K   31.77, 28.45 K
+=====================================================  ===============  ===============
+
+Each burst's first nanosecond lies 2.9 dB under the settled power, because the drive
+ramps over 10 cycles. The output then peaks 0.34 dB above the settled power at 5 to 6 ns
+and falls to it by about 34 ns into the burst, while the pair current eases from 52 mA
+to 48 mA. The second burst repeats the first within 0.032 dB and 0.35 mA, so the 30 ns
+gap leaves little for the loop to work off. The unbroken run took 34.4
+CPU-minutes and the burst run 30.5 (``Total analysis time``), beside a whole run and
+``make vswr`` on the same machine, and the whole ``make burst`` took 34.6 minutes of wall
+time and 44.6 CPU-minutes (``/usr/bin/time``).
+
+The first record, below, ran on the deck of commit 0d19116, before the three fixes. Its settled
 output power is 14.715 dBm and the idle pair current 42.59 mA in both runs.
 
 =====================================================  ===============  ===============
