@@ -156,6 +156,37 @@ Large-signal behaviour
    The supply current is the DC power over the corner's supply voltage. From the model
    bench of the |model run|, with transistor points on the |points source|.
 
+Load mismatch and bursts
+------------------------
+
+Into a 2:1 load at -2 dBm in, high range, with fast devices at 2.2 V, the amplifier
+holds every breakdown limit at each of twelve phases 30 degrees apart, at -40 C and at
+125 C. The table gives the worst phase, 60 degrees, and the phase of the lowest output
+power, from ``make vswr`` on the extracted core of commit 58b4965 (12 ns runs, peaks
+read between samples, currents over the last nanosecond).
+
+=====================================  ===========  ===========  ===========  ===========
+figure                                 60 deg,      60 deg,      210 deg,     limit
+                                       -40 C        125 C        -40 C
+=====================================  ===========  ===========  ===========  ===========
+CB pair peak VCB, worst of eight       3.362 V      3.424 V      2.182 V      3.5 V
+cascode Q2 peak VCB                    1.982 V      1.975 V      1.989 V      3.5 V
+Q1 peak VCE                            0.670 V      0.768 V      0.660 V      1.5 V
+output power in the load               14.88 dBm    14.79 dBm    11.84 dBm    8 dBm
+CB pair DC current                     41.7 mA      46.2 mA      42.6 mA
+highest CB junction rise               21.3 K       27.3 K       29.2 K       60 K
+supply power                           120.4 mW     146.4 mW     123.0 mW
+=====================================  ===========  ===========  ===========  ===========
+
+Over all twelve phases at 125 C the pair's current stays between 46 and 53 mA, the
+junction rise at most 34.1 K, and the supply power at most 161.9 mW.
+
+Keyed in bursts of 60 ns on and 30 ns off at -2 dBm, with fast devices at 125 C and
+2.2 V, each burst's output lies within 0.11 dB of the settled output of an unbroken tone
+(14.58 dBm) from 20 ns into the burst on. The pair's current peaks at 52.2 mA within
+2 ns of each burst's start, from 38.5 mA idle, and the highest junction rise is 32.2 K
+(``make burst`` on the extracted core of commit 58b4965).
+
 Behavioural model
 -----------------
 
@@ -184,8 +215,8 @@ Drawn core
 .. figure:: cbcore_layout.png
 
    The drawn layout of ``bazra_cbcore`` (the CB pair slices with their ballast
-   resistors, the base capacitors and the CB bias loop), from the layout script of
-   commit 4000f84, plotted by ``make plot``. It is the drawn layout, not a simulation.
+   resistors, the base capacitors and the CB bias loop with its fast line regulator),
+   from the layout script of commit 58b4965, plotted by ``make plot``. It is the drawn layout, not a simulation.
 
 The core is drawn from the kit's PCells, and its own sign-off configuration holds it to
 zero DRC errors and an LVS match. Every other block is a schematic, and every coil and balun is a lumped
@@ -198,21 +229,22 @@ The behavioural model has no memory and no frequency dependence. It is a memoryl
 limiter that holds at 24 GHz only, so it must not be used for S-parameters, stability,
 bias settling or thermal drift, nor away from the carrier. Its fit uses transistor
 points from -10 to +4 dBm, so its curves above +4 dBm are an extrapolation. Below
--10 dBm the model's gain is lower than the transistors' S21 (the table's two
-small-signal columns), by 1.6 dB at ff_cold, where the transistors lose 1.8 dB of gain
-between -20 and -10 dBm and then hold it to -2 dBm. No Rapp curve follows that shape,
-and the fit favours the driven points.
+-10 dBm the model's gain differs from the transistors' S21 (the table's two
+small-signal columns) by at most 0.31 dB at tt, ss_cold and ff_cold, and it is 1.0 dB
+lower at ss_hot, because the fit favours the driven points. A fit with its gain held at
+S21, printed beside the free fit by the model bench, errs by 0.18 to 0.52 dB at -2 dBm
+against 0.15 to 0.28 dB for the free fit (limiter response, whole run of commit
+58b4965).
 
 The kit's HBT model heats each device from its own dissipation alone, with no thermal
 coupling between devices. The drawn pitch of the CB pair therefore does not enter the
 junction-rise figures, and the real rise of every device is higher than the table
 gives, most of all in the middle of the row.
 
-Under -2 dBm drive at 125 C the CB pair's current overshoots before the CB bias loop
-settles it. With fast devices at 2.2 V it rises from 43 mA to 86 mA within 15 ns,
-falls to 44 mA and stays within 2 mA of 54 mA from 110 ns on (a 150 ns run on the
-extracted core of commit 184f85b, in the Bazra design notes). The junction-rise row is
-read at that first peak, and the supply must carry the peak current.
+Under -2 dBm drive at 125 C the CB pair's current rises before the CB bias loop settles
+it. With fast devices at 2.2 V its highest 1 ns mean in the first 40 ns of drive is
+1.36 times its idle value (``line_hold``, whole run of commit 58b4965), and the supply
+must carry that peak.
 
 Rows that the named run missed are marked in the tables. The project's list of open
 items (section Open items of the Bazra README) gives their reasons.
