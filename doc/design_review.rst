@@ -245,35 +245,54 @@ Findings
      - likely miss
      - A twelve-phase sweep, then three-phase rows with peaks read between samples, and a
        fix at the collectors' load line.
-     - Not built yet (``load_mismatch`` on the pending list).
+     - ``make vswr`` on the extracted core of commit 58b4965 finds the worst phase at
+       60 degrees at both temperatures. The rows ``mismatch_vcb_cas``,
+       ``mismatch_vcb_pair``, ``mismatch_vce_ce``, ``mismatch_pload`` and ``mismatch_tj``
+       run at 30, 60 and 90 degrees with peaks read between samples. The output balun's
+       primary halves, coupled at 0.8, and its retuned centre-tap trap bring the pair's
+       peak to 3.362 V at -40 C from 3.668 V (design notes, CB pair under load mismatch).
    * - 28
      - The mismatch rows left out ff at 125 C and 2.2 V, where avalanche is strongest.
      - likely miss
      - The rows run at ff, 125 C and 2.2 V as well, printing the pair's current, the line
        and the junction rise.
-     - Not built yet (``load_mismatch`` on the pending list).
+     - The same rows and record run at ff_cold moved to 125 C. In the whole run of
+       commit 58b4965 the pair peaks at 3.424 V, its current stays at 46 to 53 mA and the
+       junction rise at most 28.2 K, where the first record read 129.8 mA and 71.5 K.
    * - 29
      - A burst row on output power passes while the pair's current doubles for about
        15 ns at the start of every burst.
      - risk
      - The ``line_hold`` row, and a recorded burst run.
-     - ``linehold`` at ff, 125 C and 2.2 V on the extracted core of commit c981736 reads
-       2.035 against 1.4, pending after three recorded attempts on the schematic (design
-       notes, CB base line under drive). ``make burst`` is not built yet.
+     - ``line_hold`` reads 1.360 in the whole run of commit 58b4965 (2.035 before), with
+       the fast line regulator of attempt 4 drawn (design notes, CB base line under
+       drive). ``make burst`` on the same commit meets the 0.5 dB target in both bursts
+       (at most 0.111 dB), with the pair's current at most 52.2 mA and a junction rise of
+       at most 32.2 K.
    * - 30
      - A model row on small-signal gain trades against ``model_agree`` at ff_cold.
      - risk
      - Trace the early gain drop, print the small-signal agreement as a stretch row, and
        keep the free fit.
-     - Not done in this step.
+     - The early gain drop was the driver's cascode oscillating near 160 GHz through its
+       20 pH base return, which the 2 ps step damped at small amplitude. A 20 ohm resistor
+       in series with the base capacitor stops it, and the ``hf_ring`` row with the
+       ``cascode_damping`` fault holds it (design notes, Cascode oscillation near
+       160 GHz). The stretch row ``model_small`` reads -0.13, -0.31, -1.01 and +0.03 dB
+       at tt, ss_cold, ss_hot and ff_cold, missed at ss_hot, and the model bench prints
+       the held-gain fit beside the free fit (0.18 to 0.52 dB at -2 dBm against 0.15 to
+       0.28 dB). ``model_agree`` keeps the free fit.
    * - 31
      - The new rows and two more drawn blocks would take the whole run past its CPU time.
      - likely miss
      - Every new bench is costed, long records are make targets, and ``.ci/run`` stays
        under 180 CPU-minutes.
-     - ``linehold`` costs 6.6 CPU-minutes a run and ``standby`` about 8 CPU-seconds a
-       corner. ``make signoff`` on commit 4000f84 took 108.6 CPU-minutes (15.7 minutes of
-       wall time), before those two benches joined.
+     - ``linehold`` costs 6.3 to 6.6 CPU-minutes a run, ``standby`` and ``hfring`` about
+       8 CPU-seconds a corner, and ``vswr`` 160 to 190 CPU-seconds a run (six in CI). The
+       twelve-phase sweep and the bursts are the make targets ``vswr`` and ``burst``.
+       ``make signoff`` on commit 58b4965 took 145.7 CPU-minutes and 30.2 minutes of wall
+       time, beside ``make vswr`` and ``make burst`` on the same eight cores. The README
+       gives the clean-clone ``.ci/run``.
    * - 32
      - The supply-damping patch left the comment "8 ohm" on the line that it writes a
        tenth as long.
