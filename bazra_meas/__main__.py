@@ -74,6 +74,20 @@ def runs(texts):
     return named
 
 
+def print_record(command, out, write):
+    """Run write, which writes out/record.txt and returns the failed runs, and print the record."""
+    try:
+        failures = write()
+    except MeasError as error:
+        print(f"bazra_meas {command}: {error}", file=sys.stderr)
+        return 1
+    print(Path(out, "record.txt").read_text(), end="")
+    if failures:
+        print(f"bazra_meas {command}: {len(failures)} runs failed", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bazra_meas")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -164,30 +178,13 @@ def main(argv=None):
 
     args = parser.parse_args(argv)
     if args.command == "vswr":
-        try:
-            failures = record(args.log, "vswr", args.corner, args.temp, args.phase, args.out, args.vdd)
-        except MeasError as error:
-            print(f"bazra_meas vswr: {error}", file=sys.stderr)
-            return 1
-        print(Path(args.out, "record.txt").read_text(), end="")
-        if failures:
-            print(f"bazra_meas vswr: {len(failures)} runs failed", file=sys.stderr)
-            return 1
-        return 0
+        return print_record("vswr", args.out, lambda: record(
+            args.log, "vswr", args.corner, args.temp, args.phase, args.out, args.vdd))
     if args.command == "burst-record":
-        try:
-            failures = burst_record(args.log, runs(args.run), "burst", args.corner,
-                                    {name: value for name, value in (("temp", args.temp), ("vdd", args.vdd))
-                                     if value is not None},
-                                    args.span, args.settle, args.after, args.target, args.out)
-        except MeasError as error:
-            print(f"bazra_meas burst-record: {error}", file=sys.stderr)
-            return 1
-        print(Path(args.out, "record.txt").read_text(), end="")
-        if failures:
-            print(f"bazra_meas burst-record: {len(failures)} runs failed", file=sys.stderr)
-            return 1
-        return 0
+        changes = {name: value for name, value in (("temp", args.temp), ("vdd", args.vdd)) if value is not None}
+        return print_record("burst-record", args.out, lambda: burst_record(
+            args.log, runs(args.run), "burst", args.corner, changes,
+            args.span, args.settle, args.after, args.target, args.out))
     if args.command == "sweep":
         failures = collect(args.runs, args.corner, args.out)
         print(Path(args.out, "record.txt").read_text(), end="")
