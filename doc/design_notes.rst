@@ -856,6 +856,30 @@ its gain held at S21 0.10 dB against 0.92 dB. At tt the figures were -0.13, 0.21
 0.25 dB, and at ss_hot -0.96, 0.16 and 0.52 dB. These are single runs of the model
 bench at those corners, not a whole run.
 
+Model small-signal gain at ss_hot
+--------------------------------
+
+In the whole run of commit 58b4965 the stretch row ``model_small`` reads -0.13, -0.31,
+-1.005 and +0.03 dB at tt, ss_cold, ss_hot and ff_cold, so it misses its 1 dB target at
+ss_hot by 0.005 dB. Two other fits were computed from the same run's points
+(``points.csv`` and ``params.json`` of each model folder, with the limiter's own
+response; no new transistor run):
+
+========================================  =====================  =====================
+fit                                       small-signal, ss_hot   -2 dBm error, ss_hot
+========================================  =====================  =====================
+free fit to the four driven points        -1.005 dB              -0.152 dB
+gain held at S21, vsat and p fitted       0 dB                   -0.517 dB
+free fit to S21 and the four points       -0.085 dB              -0.496 dB
+========================================  =====================  =====================
+
+The five-point fit keeps every corner's small-signal gain within 0.09 dB of S21, but
+its -2 dBm error grows to 0.50 dB at ss_hot, against 0.15 dB for the four-point fit
+(0.31, 0.22 and 0.18 dB at tt, ss_cold and ff_cold). Both fits that meet the stretch row
+therefore give up about 0.35 dB of ``model_agree`` margin at ss_hot, where the
+transistors compress softly (``p`` = 0.94 with the held gain). ``model_agree`` keeps
+the four-point free fit, and the stretch row stays missed at ss_hot.
+
 Compression sweep
 -----------------
 
