@@ -857,7 +857,7 @@ its gain held at S21 0.10 dB against 0.92 dB. At tt the figures were -0.13, 0.21
 bench at those corners, not a whole run.
 
 Model small-signal gain at ss_hot
---------------------------------
+---------------------------------
 
 In the whole run of commit 58b4965 the stretch row ``model_small`` reads -0.13, -0.31,
 -1.005 and +0.03 dB at tt, ss_cold, ss_hot and ff_cold, so it misses its 1 dB target at
