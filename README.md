@@ -166,8 +166,9 @@ SIGNOFF OPEN means that every failing item stands on `signoff/pending`.
 `make test` builds a virtual environment under `build/` with numpy, scipy,
 scikit-rf, matplotlib and pytest. Runs land under `build/signoff/`.
 
-A clean-clone `.ci/run` of commit b97a59d on 2026-12-23 (empty HOME, `/usr/bin/time`
-around it, 8 cores) exited 0 in 18.1 minutes of wall time and 116.8 CPU-minutes.
+A clean-clone `.ci/run` of commit 0aab48c on 2026-12-23 (empty HOME, `/usr/bin/time`
+around it, 8 cores) exited 0 in 23.4 minutes of wall time and 161.3 CPU-minutes (user
+and system), under the 180 CPU-minutes that a two-core machine allows.
 
 ## Open items
 
