@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from .errors import MeasError
-from .tran import read_wrdata
+from .tran import read_columns
 from .vswr import label, read_log
 
 LOAD_OHM = 50.0
@@ -21,11 +21,10 @@ def read_windows(path):
     rest must be 1 ns long and follow each other without a gap. Adds pout_dbm, the
     power of the 24 GHz tone into 50 ohm, and tj_max_k, the highest thermal node.
     """
-    columns = read_wrdata(path)
-    missing = [name for name in COLUMNS if name not in columns]
+    columns = read_columns(path, COLUMNS)
     junctions = [name for name in columns if name.startswith(JUNCTIONS)]
-    if missing or not junctions:
-        raise MeasError(f"{path}: no {', '.join(missing or [JUNCTIONS + '*'])} column")
+    if not junctions:
+        raise MeasError(f"{path}: no {JUNCTIONS}* column")
     start, stop = 1e9 * columns["time"], 1e9 * columns["stop"]
     if np.any(stop <= start):
         raise MeasError(f"{path}: a window ends before it starts")
@@ -99,12 +98,16 @@ def burst_figures(path, spans, settle, after):
     return figures
 
 
-def failure(result, folder, spans, settle, after):
-    """Why a run gave nothing to record, or None. result is read_log's entry for the run."""
+def load_run(result, folder, spans, settle, after):
+    """A run's windows and None, or None and why it gave nothing to record.
+
+    result is read_log's entry for the run. The windows must hold the settling span and
+    every drive span.
+    """
     if result is None:
-        return "no line in the log"
+        return None, "no line in the log"
     if isinstance(result, str):
-        return result
+        return None, result
     path = Path(folder, "burst.dat")
     try:
         windows = read_windows(path)
@@ -112,8 +115,8 @@ def failure(result, folder, spans, settle, after):
         for span in spans:
             span_figures(windows, span, after)
     except MeasError as error:
-        return str(error) if str(error).startswith(str(path)) else f"{path}: {error}"
-    return None
+        return None, str(error) if str(error).startswith(str(path)) else f"{path}: {error}"
+    return windows, None
 
 
 def record(log, runs, bench, corner, changes, spans, settle, after, target, out):
@@ -133,12 +136,12 @@ def record(log, runs, bench, corner, changes, spans, settle, after, target, out)
     for name, parameters in runs.items():
         run = label(corner, sorted({**parameters, **changes}.items()))
         folder = base / run.replace(" ", "_").replace("=", "_")
-        reason = failure(results.get(run), folder, spans, settle, after)
+        loaded, reason = load_run(results.get(run), folder, spans, settle, after)
         if reason:
             failures.append(run)
             lines.append(f"{name} run ({run}): failed: {reason}")
         else:
-            windows[name] = read_windows(folder / "burst.dat")
+            windows[name] = loaded
             lines.append(f"{name} run ({run}): {len(windows[name]['time']) - 1} windows of 1 ns"
                          + _times(folder / "rusage.txt"))
 
