@@ -105,8 +105,9 @@ The planned fault, the cascode base capacitor written 100 times too small, was r
 a copy at the four corners. ``k_min`` fell from 400 to 1400 down to 22 to 33 and S21
 barely moved, so ``k_hi`` does not catch it in this design. The fault is not planted
 until a row that it fails is found.
-It is now planted as a listed miss. The ``hf_ring`` row does not catch it either
-(at most 0.06 mV at the four corners).
+It is now planted as a listed miss. With the cascode's 20 ohm damping resistor the
+whole run of commit 58b4965 reads ``k_min`` 7.9 to 9.4 under it, and single ``hfring``
+runs at the four corners read at most 0.06 mV, so ``hf_ring`` does not catch it either.
 
 Operating point of the loop bench
 ---------------------------------

@@ -164,7 +164,8 @@ Findings
      - Planted all the same, with the supply damping fault as the circuit fault that
        must be caught.
      - ``[[fault]]`` entries of ``signoff/bazra.toml``. ``supply_damping`` is caught by
-       ``supply_q`` (3.19 at ff_cold). ``cascode_cap`` leaves ``k_min`` at 22.2 to 32.6
+       ``supply_q`` (3.19 at ff_cold). ``cascode_cap`` leaves ``k_min`` at 7.9 to 9.4
+       (whole run of commit 58b4965, 22.2 to 32.6 before the cascode's damping resistor)
        and stands on the pending list as a listed miss. The fault is aimed at ``k_hi``
        alone, because a fault on every row would rerun the whole specification.
    * - 21
