@@ -109,6 +109,16 @@ It is now planted as a listed miss. With the cascode's 20 ohm damping resistor t
 whole run of commit 58b4965 reads ``k_min`` 7.9 to 9.4 under it, and single ``hfring``
 runs at the four corners read at most 0.06 mV, so ``hf_ring`` does not catch it either.
 
+Phase margin a turn away in the loop bench
+------------------------------------------
+
+The loop bench unwraps the loop gain's phase from 1 kHz, and with the fast line
+regulator the CB loop's phase there started a turn away, so ``pm_cb_hi_deg`` printed
+423.6 deg at ff_cold and 2.2 V for a real 63.6 deg. ``pm_min_deg`` takes the minimum of
+the printed margins, so a real 20 deg margin would have passed ``bias_pm`` as 380 deg.
+Each margin is now taken back into -180 to 180 deg before it is printed (``loop`` at tt
+and ff_cold, extracted core of commit 301236c: 63.6 deg).
+
 Operating point of the loop bench
 ---------------------------------
 

@@ -166,9 +166,10 @@ SIGNOFF OPEN means that every failing item stands on `signoff/pending`.
 `make test` builds a virtual environment under `build/` with numpy, scipy,
 scikit-rf, matplotlib and pytest. Runs land under `build/signoff/`.
 
-A clean-clone `.ci/run` of commit 0aab48c on 2026-12-23 (empty HOME, `/usr/bin/time`
-around it, 8 cores) exited 0 in 23.4 minutes of wall time and 161.3 CPU-minutes (user
-and system), under the 180 CPU-minutes that a two-core machine allows.
+A clean-clone `.ci/run` of commit 436db0c on 2026-12-23 (empty HOME, `/usr/bin/time`
+around it, 8 cores) exited 0 in 21.1 minutes of wall time and 141.9 CPU-minutes (user
+and system), under the 180 CPU-minutes that a two-core machine allows. The run before
+it, of commit 0aab48c, took 23.4 minutes and 161.3 CPU-minutes.
 
 ## Open items
 
