@@ -1426,3 +1426,14 @@ CB pair (12.2 uA, 1.5 uA a device), the driver's replica (8.0 uA) and the line p
 reference, and the driver's reference and line pull-up multiply it until the CE line
 sits at 0.58 V and Q1 conducts. In the core, ``pbias`` sits at 1.93 V, so the 990 um
 pull-up ``xmp3`` sources 1.0 uA and lifts the CB line to 0.48 V.
+
+Driver passives outside the cell
+--------------------------------
+
+Magic extracts no inductance, so the driver's input coil (with its Q = 10 series
+resistance) and the 20 pH returns of the degeneration, the termination capacitor and the
+cascode base capacitor were moved from ``bazra_drv`` into ``bazra_open``, on the new
+ports ``match``, ``base``, ``emit_ret``, ``term_ret`` and ``cas_ret``. The netlist is the
+same circuit. One ``sp_hi`` run at tt on the schematic gave S21 18.053 dB, K 96.804, B1
+0.1939 and S11 -26.781 dB both before (commit 735e6ba) and after the move, and the two
+Touchstone files hold the same data from 1 to 60 GHz.

@@ -6,7 +6,7 @@
 .include bazra_obal.sp
 
 * the cb bias loop is open between line_out and line_in, for loop-gain injection
-.subckt bazra_open rfin rfout vdd gnd iptat range line_out line_in lrfgnd=12p wsup1=50u wsup2=120u
+.subckt bazra_open rfin rfout vdd gnd iptat range line_out line_in lrfgnd=12p lin=200p wsup1=50u wsup2=120u
 
 * bias
 xbias vdd gnd iptat range i_ce i_cas i_cb bazra_bias
@@ -16,7 +16,16 @@ lw_in rfin in_d 36p
 xw_in in_d gnd cparasitic c=6f
 
 * driver
-xdrv in_d out_d vdd gnd i_ce i_cas bazra_drv
+xdrv in_d out_d vdd gnd i_ce i_cas match base emit_ret term_ret cas_ret bazra_drv
+
+* input coil, q of 10 at 24 ghz
+lin match lin_r {lin}
+rin lin_r base '2*3.14159265*24e9*lin/10'
+
+* driver returns, 20 ph each
+lge emit_ret gnd 20p
+ltret term_ret gnd 20p
+lcret cas_ret gnd 20p
 
 * driver to interstage balun, 80 um
 lw_d out_d p_i 48p

@@ -1,37 +1,32 @@
-.subckt bazra_drv rfin out vdd gnd i_ce i_cas wblk=25u lin=200p wsh=3u wdeg=11u rbf=1k
+.subckt bazra_drv rfin out vdd gnd i_ce i_cas match base emit_ret term_ret cas_ret wblk=25u wsh=3u wdeg=11u rbf=1k
 
 * resistor lengths from the nominal sheet and head resistance
 * rppd 1u wide is 257 ohm a micron plus 70 ohm
 .param lbf={(rbf-70)*1e-6/257}
 .param lbf8={(8*rbf-70)*1e-6/257}
 
-* input match
-xcblk rfin m cap_cmim w={wblk} l={wblk}
-lin m lm {lin}
-rin lm b '2*3.14159265*24e9*lin/10'
-xcsh m gnd cap_cmim w={wsh} l={wsh}
-xrbf line_ce b gnd rppd w=1u l={lbf}
+* input match, the coil from match to base is outside the cell
+xcblk rfin match cap_cmim w={wblk} l={wblk}
+xcsh match gnd cap_cmim w={wsh} l={wsh}
+xrbf line_ce base gnd rppd w=1u l={lbf}
 
 * input termination
 * the 60 ohm shunt sets the base drive, so the gain no longer follows q1's input
 * impedance, which moves with transit time and base resistance over temperature
-xrterm b bterm gnd rppd w=4u l=0.654u $ 60 ohm
-xcterm bterm tret cap_cmim w=40u l=40u $ 2.4 pf
-ltret tret gnd 20p
+xrterm base bterm gnd rppd w=4u l=0.654u $ 60 ohm
+xcterm bterm term_ret cap_cmim w=40u l=40u $ 2.4 pf
 
 * common emitter
-xq1a c1 b e1 gnd npn13G2 Nx=4
-xq1b c1 b e1 gnd npn13G2 Nx=4
-xrdeg e1 ge gnd rppd w={wdeg} l=0.5u $ 18 ohm, rppd because rsil rises by half from -40 to 125 c and takes the gain with it
-lge ge gnd 20p
+xq1a c1 base e1 gnd npn13G2 Nx=4
+xq1b c1 base e1 gnd npn13G2 Nx=4
+xrdeg e1 emit_ret gnd rppd w={wdeg} l=0.5u $ 18 ohm, rppd because rsil rises by half from -40 to 125 c and takes the gain with it
 
 * cascode
 xq2a out cb c1 gnd npn13G2 Nx=4
 xq2b out cb c1 gnd npn13G2 Nx=4
 xrcb line_cas cb gnd rppd w=2u l=1.28u $ 200 ohm
 xccb cb cdamp cap_cmim w=36u l=36u
-xrdamp cdamp cret gnd rppd w=10u l=0.5u $ 20 ohm, damps the base return's 20 ph, with which the cascode oscillated near 160 ghz
-lcret cret gnd 20p
+xrdamp cdamp cas_ret gnd rppd w=10u l=0.5u $ 20 ohm, damps the base return's 20 ph, with which the cascode oscillated near 160 ghz
 
 * replica, one stripe of q1's eight
 xrrb line_ce rep_b gnd rppd w=1u l={lbf8} $ 8 rbf

@@ -21,7 +21,7 @@ wrs2p nominal.s2p
 
 * the cb returns are four slices in parallel, so each case puts a quarter on rfgnd
 foreach return 0.01 50 100
-  alter l.xdut.xcore.xdrv.lcret = {$return}p
+  alter l.xdut.xcore.lcret = {$return}p
   let quarter = $return/4
   alter l.xdut.xcore.lrf = $&quarter*1e-12
   sp lin 60 1e9 60e9
