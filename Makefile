@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 BENCHES := sp_hi sp_lo spread tran_hi overdrive match loop powerup supply cmkick balun hog
 
-.PHONY: all venv model sweep vswr burst test pytest signoff tt review crossings layout extract plot datasheet clean
+.PHONY: all venv model sweep vswr burst touchstone test pytest signoff tt review crossings layout extract plot datasheet clean
 
 all: test
 
@@ -115,6 +115,22 @@ burst: venv extract
 	mkdir -p build/burst; mv build/burst.log build/burst/sim.log; \
 	$(VENV)/bin/python -m bazra_meas burst-record build/burst/sim.log --run continuous:gap=0 --run burst:gap=30 \
 	    --corner ff_cold --temp 125 --vdd 2.2 $(BURST_WINDOWS) --target 0.5 --out build/burst || status=1; \
+	exit $$status
+
+# s-parameters of the amplifier from 1 to 60 ghz, both ranges at every corner, with the
+# drawn blocks extracted, for system simulation. A file that is not written goes into
+# build/touchstone/record.txt and fails the target
+TOUCHSTONE_CORNERS := tt ss_cold ss_hot ff_cold
+
+touchstone: venv extract
+	commit=$$(git describe --always --dirty) || exit 1; \
+	status=0; \
+	signoff sim signoff/bazra.toml sp_hi sp_lo --corner $(subst $(space),$(comma),$(TOUCHSTONE_CORNERS)) \
+	    --samples 0 -j 2 --out build/touchstone/runs > build/touchstone.log 2>&1 || status=1; \
+	mkdir -p build/touchstone/runs; mv build/touchstone.log build/touchstone/runs/sim.log; \
+	$(VENV)/bin/python -m bazra_meas touchstone build/touchstone/runs/spec --range high=sp_hi --range low=sp_lo \
+	    $(foreach corner,$(TOUCHSTONE_CORNERS),--corner $(corner)) --commit $$commit \
+	    --config signoff/bazra.toml --out build/touchstone || status=1; \
 	exit $$status
 
 # the datasheet's plots and tables from one whole run, written into doc/; LABEL names

@@ -13,6 +13,7 @@ from .ring import ring_figures
 from .sparams import s21_spread, sparam_figures
 from .settle import settle_figures
 from .sweep import collect
+from .touchstone import extracted_cells, write_views
 from .tran import tran_figures
 from .vswr import record
 
@@ -168,6 +169,13 @@ def main(argv=None):
     sweep.add_argument("--corner", action="append", required=True)
     sweep.add_argument("--out", required=True)
 
+    views = commands.add_parser("touchstone", help="Touchstone files of the amplifier from signoff sim's sp runs")
+    views.add_argument("runs", help="the spec folder that signoff sim wrote")
+    views.add_argument("--range", action="append", required=True, help="NAME=BENCH, e.g. high=sp_hi")
+    views.add_argument("--corner", action="append", required=True)
+    views.add_argument("--commit", required=True)
+    views.add_argument("--config", required=True, help="the configuration that was simulated")
+    views.add_argument("--out", required=True)
     vswr = commands.add_parser("vswr", help="table of the load-mismatch runs from signoff sim's output")
     vswr.add_argument("log", help="what signoff sim printed")
     vswr.add_argument("--corner", required=True)
@@ -177,6 +185,9 @@ def main(argv=None):
     vswr.add_argument("--out", required=True)
 
     args = parser.parse_args(argv)
+    if args.command == "touchstone":
+        return print_record("touchstone", args.out, lambda: write_views(
+            args.runs, labelled(args.range), args.corner, args.commit, extracted_cells(args.config), args.out))
     if args.command == "vswr":
         return print_record("vswr", args.out, lambda: record(
             args.log, "vswr", args.corner, args.temp, args.phase, args.out, args.vdd))
