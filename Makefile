@@ -2,9 +2,10 @@ PYTHON ?= python3
 VENV := build/venv
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+DRAWN := bazra_cbcore
 BENCHES := sp_hi sp_lo spread tran_hi overdrive match loop powerup supply cmkick balun hog
 
-.PHONY: all venv model sweep vswr burst touchstone test pytest signoff tt review crossings layout extract plot datasheet clean
+.PHONY: all venv model sweep vswr burst touchstone test pytest signoff tt review crossings layout extract lef plot datasheet clean
 
 all: test
 
@@ -29,7 +30,7 @@ pytest: venv
 # line of its log, and any run that fails fails the target
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: venv model extract
+signoff: venv model extract lef
 	mkdir -p build/logs
 	status=0; \
 	for config in $(CONFIGS); do \
@@ -50,9 +51,13 @@ extract: layout
 	signoff extract signoff/cbcore.toml bazra_cbcore
 	$(PYTHON) layout/merge_fingers.py build/extracted/bazra_cbcore.spice build/extracted/bazra_cbcore.merged.spice
 
-# doc/cbcore_layout.png is committed with its generator
+# doc/*_layout.png are committed with their generator
 plot: layout
-	$(KLAYOUT) layout/plot_layout.py
+	for cell in $(DRAWN); do $(KLAYOUT) layout/plot_layout.py -rd cell=$$cell || exit 1; done
+
+# a lef abstract of each drawn block, which signoff checks against its gds
+lef: layout
+	for cell in $(DRAWN); do $(KLAYOUT) layout/write_lef.py -rd cell=$$cell || exit 1; done
 
 # every bench at the typical corner, nominal devices
 tt: venv extract

@@ -1,8 +1,10 @@
-# writes doc/cbcore_layout.png, which is committed; rerun with `make plot` after a layout change
+# writes doc/BLOCK_layout.png for the cell bazra_BLOCK, which is committed; rerun with
+# `make plot` after a layout change
+# klayout -zz -r layout/plot_layout.py -rd cell=CELL
 import pya
 
-GDS = "build/gds/bazra_cbcore.gds"
-PNG = "doc/cbcore_layout.png"
+GDS = f"build/gds/{cell}.gds"
+PNG = f"doc/{cell.removeprefix('bazra_')}_layout.png"
 
 # layer, datatype, colour, drawn bottom to top
 LAYERS = [
@@ -27,4 +29,6 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
-view.save_image_with_options(PNG, 900, 420, 0, 0, 0, pya.DBox(), True)
+frame = view.active_cellview().cell.dbbox()
+height = max(200, min(900, round(900 * frame.height() / frame.width())))
+view.save_image_with_options(PNG, 900, height, 1, 2, 0, pya.DBox(), False)
