@@ -43,12 +43,15 @@ signoff: venv model extract
 
 layout:
 	$(KLAYOUT) layout/bazra_cbcore.py
+	$(KLAYOUT) layout/bazra_bias.py
 
 # the sign-off simulates Magic's netlist of the drawn core with every MOS's fingers in one
 # instance; run this after every change to the layout
 extract: layout
 	signoff extract signoff/cbcore.toml bazra_cbcore
 	$(PYTHON) layout/merge_fingers.py build/extracted/bazra_cbcore.spice build/extracted/bazra_cbcore.merged.spice
+	signoff extract signoff/bias.toml bazra_bias
+	$(PYTHON) layout/merge_fingers.py build/extracted/bazra_bias.spice build/extracted/bazra_bias.merged.spice
 
 # doc/cbcore_layout.png is committed with its generator
 plot: layout
