@@ -136,12 +136,13 @@ ROWS = [
 MIDDLE = {"D": "diode", "F": "fixed", "R": "range"}
 right_end = max(len(order) for *_, order in ROWS) * UNIT + 6.0
 X_LOW, X_RANGE, X_VDD = right_end + 2.0, right_end + 3.5, right_end + 5.0
+levels = {}
 
 for (name, switch_w, mirror_w, order), y in zip(ROWS, PMOS_Y):
     finger = um(mirror_w) / 2
     buses = {"gnd": 1.0, "low_range": 1.9, "diode": 2.8, "fixed": 3.7, "range": 4.6,
              "out": 5.5, "gate": 6.4, "range_in": 7.3}
-    level = {key: y + finger + value for key, value in buses.items()}
+    level = levels[name] = {key: y + finger + value for key, value in buses.items()}
     used = set()
     for k, letter in enumerate(order):
         x = k * UNIT
@@ -219,13 +220,13 @@ stack("Metal3", "Metal4", X_VDD, pull["gate"])
 riser(inverter_n["strip"], inverter_n["drain"], LOW_Y)
 bus("Metal3", LOW_Y, X_LOW - 0.4, inverter_n["strip"] + 0.2)
 stack("Metal3", "Metal4", X_LOW, LOW_Y)
-box("Metal4", X_LOW - 0.25, LOW_Y, X_LOW + 0.25, PMOS_Y[2] + 11.9)
+box("Metal4", X_LOW - 0.25, LOW_Y, X_LOW + 0.25, levels["cb"]["low_range"])
 riser(pull["strip"], pull["drain"], RANGE_Y)
 stack("Metal1", "Metal2", SMALL_X + 24.4, inverter_n["gate"])
 riser(SMALL_X + 24.4, inverter_n["gate"], RANGE_Y)
 bus("Metal3", RANGE_Y, X_RANGE - 0.4, SMALL_X + 24.6)
 stack("Metal3", "Metal4", X_RANGE, RANGE_Y)
-box("Metal4", X_RANGE - 0.25, RANGE_Y, X_RANGE + 0.25, PMOS_Y[0] + 15.3)
+box("Metal4", X_RANGE - 0.25, RANGE_Y, X_RANGE + 0.25, levels["ce"]["range_in"])
 
 # ports
 label("iptat", "Metal4", X_IPTAT, 30.0)
