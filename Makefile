@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
-DRAWN := bazra_cbcore
+DRAWN := bazra_cbcore bazra_bias
 BENCHES := sp_hi sp_lo spread tran_hi overdrive match loop powerup supply cmkick balun hog
 
 .PHONY: all venv model sweep vswr burst touchstone test pytest signoff tt review crossings layout extract lef plot datasheet clean

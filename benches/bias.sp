@@ -23,7 +23,11 @@ vcas cas_out i_cas 0
 vcb cb_out i_cb 0
 
 rin rfin gnd 50
-xdrv rfin out_d vdd gnd i_ce i_cas bazra_drv
+xdrv rfin out_d vdd gnd i_ce i_cas match base emit_ret term_ret cas_ret bazra_drv
+lin match base 200p
+lge emit_ret gnd 20p
+ltret term_ret gnd 20p
+lcret cas_ret gnd 20p
 xibal out_d vdd e_p e_n gnd bazra_ibal
 xcb e_p e_n c_p c_n vdd gnd rfgnd i_cb line line bazra_cbcore
 lrf rfgnd gnd 12p
