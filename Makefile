@@ -43,12 +43,15 @@ signoff: venv model extract
 
 layout:
 	$(KLAYOUT) layout/bazra_cbcore.py
+	$(KLAYOUT) layout/bazra_drv.py
 
-# the sign-off simulates Magic's netlist of the drawn core with every MOS's fingers in one
-# instance; run this after every change to the layout
+# the sign-off simulates Magic's netlists of the drawn blocks with every MOS's fingers in one
+# instance; run this after every change to a layout
 extract: layout
 	signoff extract signoff/cbcore.toml bazra_cbcore
 	$(PYTHON) layout/merge_fingers.py build/extracted/bazra_cbcore.spice build/extracted/bazra_cbcore.merged.spice
+	signoff extract signoff/drv.toml bazra_drv
+	$(PYTHON) layout/merge_fingers.py build/extracted/bazra_drv.spice build/extracted/bazra_drv.merged.spice
 
 # doc/cbcore_layout.png is committed with its generator
 plot: layout
