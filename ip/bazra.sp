@@ -12,7 +12,7 @@
 xbias vdd gnd iptat range i_ce i_cas i_cb bazra_bias
 
 * input pad to driver, 60 um
-lw_in rfin in_d 36p
+lw_in rfin in_d 36p $ the drawn rfin is the blocking capacitor's top plate, no track
 xw_in in_d gnd cparasitic c=6f
 
 * driver
@@ -22,13 +22,14 @@ xdrv in_d out_d vdd gnd i_ce i_cas match base emit_ret term_ret cas_ret bazra_dr
 lin match lin_r {lin}
 rin lin_r base '2*3.14159265*24e9*lin/10'
 
-* driver returns, 20 ph each
-lge emit_ret gnd 20p
+* driver returns, 20 ph each and the drawn tracks at 0.6 ph/um
+* a track that carries half the current counts a quarter of its length
+lge emit_ret gnd 23.8p $ 6.4 um: 4.2 um to each half of rdeg and 8.6 um of bar, the halves in parallel
 ltret term_ret gnd 20p
-lcret cas_ret gnd 20p
+lcret cas_ret gnd 32.5p $ 20.9 um: 14.7 um from q2b's bar to ccb, 3.8 and 20.9 um from the two bases
 
 * driver to interstage balun, 80 um
-lw_d out_d p_i 48p
+lw_d out_d p_i 54.6p $ 11 um more: 6.8 um of riser and 17.2 um of bridge from q2a
 xw_d p_i gnd cparasitic c=8f
 
 * interstage balun
