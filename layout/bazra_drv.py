@@ -213,7 +213,8 @@ box("Metal1", RREF_X + 6.02, -6.7, RREF_X + 6.53, YD - 0.13)
 drop("gnd", RREF_X + 6.275, -6.55)
 
 # cascode base capacitor and its damping resistor, right of the cascode bases
-CCB_X, CCB_Y, CCB = 27.0, -12.0, 36.0
+CCB_X, CCB = 27.0, 36.0
+CCB_Y = Y2 + 0.5 - CCB
 box("Metal1", SIDE + 3.5, Y2 - 1.26, 24.0, Y2 - 1.02)
 box("Metal1", 22.5, Y2 - 1.6, 24.0, Y2 - 0.7)
 stack("Metal1", "TopMetal1", 23.25, Y2 - 1.15)
@@ -221,9 +222,9 @@ box("TopMetal1", 22.2, Y2 - 2.5, CCB_X + 3.0, Y2 + 0.2)
 place("cmim", {"w": "%gu" % CCB, "l": "%gu" % CCB}, CCB_X, CCB_Y)
 drop("cb", 23.25, Y2 - 1.15, "Metal5")
 RDAMP_Y = CCB_Y - 5.0
-place("rppd", {"w": "10u", "l": "0.5u"}, CCB_X + 4.0, RDAMP_Y)
-box("Metal5", CCB_X + 4.5, RDAMP_Y + 0.5, CCB_X + 13.5, CCB_Y)
-stack("Metal1", "Metal5", CCB_X + 9.0, RDAMP_Y + 0.78, columns=8, rows=1)
+place("rppd", {"w": "10u", "l": "0.5u"}, CCB_X, RDAMP_Y)
+box("Metal5", CCB_X + 0.5, RDAMP_Y + 0.5, CCB_X + 9.5, CCB_Y + 1.0)
+stack("Metal1", "Metal5", CCB_X + 5.0, RDAMP_Y + 0.78, columns=8, rows=1)
 
 # termination: base through rterm to the 2.4 pf capacitor on term_ret
 # 0.655 um for the schematic's 0.654, the nearest length on the 5 nm grid
@@ -363,7 +364,7 @@ label("base", "Metal1", -SIDE - 3.0, -1.14)
 label("out", "Metal3", SIDE, Y2 + 7.0)
 label("emit_ret", "Metal2", 0.0, YD - 0.28)
 label("term_ret", "Metal5", CT_X - 0.3, CT_Y + CT / 2)
-label("cas_ret", "Metal1", CCB_X + 9.0, RDAMP_Y - 0.28)
+label("cas_ret", "Metal1", CCB_X + 5.0, RDAMP_Y - 0.28)
 for net in ("gnd", "vdd", "i_ce", "i_cas"):
     label(net, "Metal4", min(REACH[net]), TRACK[net])
 
