@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
-DRAWN := bazra_cbcore bazra_bias
+DRAWN := bazra_cbcore bazra_bias bazra_drv
 BENCHES := sp_hi sp_lo spread tran_hi overdrive match loop powerup supply cmkick balun hog
 
 .PHONY: all venv model sweep vswr burst touchstone test pytest signoff tt review crossings layout extract lef plot datasheet clean
@@ -43,16 +43,16 @@ signoff: venv model extract lef
 	done; exit $$status
 
 layout:
-	$(KLAYOUT) layout/bazra_cbcore.py
-	$(KLAYOUT) layout/bazra_bias.py
+	for cell in $(DRAWN); do $(KLAYOUT) layout/$$cell.py || exit 1; done
 
-# the sign-off simulates Magic's netlist of the drawn core with every MOS's fingers in one
-# instance; run this after every change to the layout
+# the sign-off simulates Magic's netlists of the drawn blocks with every MOS's fingers in one
+# instance; run this after every change to a layout
 extract: layout
-	signoff extract signoff/cbcore.toml bazra_cbcore
-	$(PYTHON) layout/merge_fingers.py build/extracted/bazra_cbcore.spice build/extracted/bazra_cbcore.merged.spice
-	signoff extract signoff/bias.toml bazra_bias
-	$(PYTHON) layout/merge_fingers.py build/extracted/bazra_bias.spice build/extracted/bazra_bias.merged.spice
+	for cell in $(DRAWN); do \
+	    signoff extract signoff/$${cell#bazra_}.toml $$cell && \
+	    $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice \
+	    || exit 1; \
+	done
 
 # doc/*_layout.png are committed with their generator
 plot: layout
