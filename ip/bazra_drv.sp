@@ -39,13 +39,13 @@ xqr2 vdd rep_cb rep_c gnd npn13G2 Nx=1
 * otherwise the cascode line is held low, q1 saturates and its base current clamps the ce line
 xrpd rep_c gnd gnd rppd w=0.5u l=97u $ 50 kohm, under 1% of the replica current
 
-* ce reference, i_ce into 100 rdeg
+* ce reference, i_ce into 80 rdeg
 xmn_ref i_ce i_ce ref_ce gnd sg13_hv_nmos w=80u l=2u ng=8 as=17p ad=13.6p ps=103.4u pd=82.72u $ pin under 0.95 v at ss -40 c
-xrref1 ref_ce ref1 gnd rppd w={wdeg/20} l=0.5u $ 20 rdeg each, same type as rdeg
-xrref2 ref1 ref2 gnd rppd w={wdeg/20} l=0.5u
-xrref3 ref2 ref3 gnd rppd w={wdeg/20} l=0.5u
-xrref4 ref3 ref4 gnd rppd w={wdeg/20} l=0.5u
-xrref5 ref4 gnd gnd rppd w={wdeg/20} l=0.5u
+xrref1 ref_ce ref1 gnd rppd w=0.69u l=0.5u $ 16 rdeg each, same type as rdeg; q1 at 80 times i_ce keeps the dc power at tt under 110 mw
+xrref2 ref1 ref2 gnd rppd w=0.69u l=0.5u
+xrref3 ref2 ref3 gnd rppd w=0.69u l=0.5u
+xrref4 ref3 ref4 gnd rppd w=0.69u l=0.5u
+xrref5 ref4 gnd gnd rppd w=0.69u l=0.5u
 
 * bias units of a quarter of i_ce
 xmn_leg pbias i_ce leg gnd sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u $ quarter of the reference diode

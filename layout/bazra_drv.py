@@ -199,18 +199,20 @@ stack("Metal2", "Metal5", 0.0, Y2 + 4.0)
 box("Metal5", -5.25, Y2 + 3.75, 0.15, Y2 + 4.25)
 drop("vdd", -5.0, Y2 + 4.0, "Metal5")
 
-# ce reference string beside the degeneration, the same rppd at a twentieth of its width
+# ce reference string beside the degeneration, the same rppd at 0.69 um, a sixteenth of
+# its width on the 5 nm grid
 RREF_X = 14.5
+RREF_PITCH = 1.65
 for k in range(5):
-    place("rppd", {"w": "%gu" % (WDEG / 20), "l": "0.5u"}, RREF_X + 1.5 * k, YD)
+    place("rppd", {"w": "0.69u", "l": "0.5u"}, RREF_X + RREF_PITCH * k, YD)
 for k in (0, 2):
-    box("Metal1", RREF_X + 1.5 * k + 0.02, YD - 0.43, RREF_X + 1.5 * (k + 1) + 0.53, YD - 0.13)
+    box("Metal1", RREF_X + RREF_PITCH * k + 0.02, YD - 0.43, RREF_X + RREF_PITCH * (k + 1) + 0.53, YD - 0.13)
 for k in (1, 3):
-    box("Metal1", RREF_X + 1.5 * k + 0.02, YD + 0.63, RREF_X + 1.5 * (k + 1) + 0.53, YD + 0.93)
+    box("Metal1", RREF_X + RREF_PITCH * k + 0.02, YD + 0.63, RREF_X + RREF_PITCH * (k + 1) + 0.53, YD + 0.93)
 box("Metal1", RREF_X + 0.02, YD + 0.63, RREF_X + 0.53, -2.8)
 drop("ref_ce", RREF_X + 0.275, -3.0)
-box("Metal1", RREF_X + 6.02, -6.7, RREF_X + 6.53, YD - 0.13)
-drop("gnd", RREF_X + 6.275, -6.55)
+box("Metal1", RREF_X + 4 * RREF_PITCH + 0.02, -6.7, RREF_X + 4 * RREF_PITCH + 0.53, YD - 0.13)
+drop("gnd", RREF_X + 4 * RREF_PITCH + 0.275, -6.55)
 
 # cascode base capacitor and its damping resistor, right of the cascode bases
 CCB_X, CCB = 27.0, 36.0
