@@ -152,7 +152,7 @@ datasheet: venv
 	PYTHONPATH=. $(VENV)/bin/python doc/datasheet.py --run "$(RUN)" --sweep "$(SWEEP)" --label "$(LABEL)" \
 	    $(if $(SWEEP_LABEL),--sweep-label "$(SWEEP_LABEL)")
 
-test: pytest signoff
+test: pytest signoff touchstone
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 

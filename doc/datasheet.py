@@ -17,12 +17,12 @@ from bazra_meas import MeasError, read_s2p
 
 ROOT = Path(__file__).resolve().parents[1]
 TYPICAL = "tt"
-EXTRACTED_CORE = "bazra_cbcore"
+DRAWN = ("bazra_bias", "bazra_drv", "bazra_cbcore")
 SOURCE_WORDS = {
-    "extracted": "extracted core (bazra_cbcore), other blocks schematic",
+    "extracted": "extracted bias block, driver and core, lumped baluns",
     "schematic": "schematic",
 }
-NETLIST_WORDS = {"extracted": "extracted core", "schematic": "schematic", "model": "model"}
+NETLIST_WORDS = {"extracted": "extracted blocks", "schematic": "schematic", "model": "model"}
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 POINTS_HEADER = ["pin_dbm", "pout_dbm", "gain_db", "pdc_mw", "pae_pct", "role"]
 SWEEP_HEADER = ["pin_dbm", "pout_dbm", "gain_db", "pdc_mw", "pae_pct"]
@@ -121,7 +121,10 @@ def netlist_kind(folder):
         raise DatasheetError(f"{path}: holds no subcircuit")
     # signoff names the extractor, Magic or the project (Magic's netlist with the MOS
     # fingers combined)
-    marked = any(line.startswith(f"* {EXTRACTED_CORE}, extracted by ") for line in text.splitlines())
+    lines = text.splitlines()
+    marked = [cell for cell in DRAWN if any(line.startswith(f"* {cell}, extracted by ") for line in lines)]
+    if marked and len(marked) < len(DRAWN):
+        raise DatasheetError(f"{path}: only {', '.join(marked)} of the drawn blocks extracted")
     return "extracted" if marked else "schematic"
 
 
@@ -131,7 +134,7 @@ def bench_kind(spec, bench):
         raise DatasheetError(f"{Path(spec) / bench}: no run folder of bench {bench}")
     kinds = {netlist_kind(folder) for folder in folders}
     if len(kinds) > 1:
-        raise DatasheetError(f"{Path(spec) / bench}: some corners ran the extracted core and some the schematic")
+        raise DatasheetError(f"{Path(spec) / bench}: some corners ran the extracted blocks and some the schematic")
     return kinds.pop()
 
 
@@ -460,7 +463,7 @@ def main(argv=None):
         models = read_sweep(sweep, corners)
         model_kinds = {model["kind"] for model in models.values()}
         if len(model_kinds) > 1:
-            raise DatasheetError(f"{sweep}: some corners ran the extracted core and some the schematic")
+            raise DatasheetError(f"{sweep}: some corners ran the extracted blocks and some the schematic")
         sparams_kinds = {bench_kind(spec, bench) for bench in ("sp_hi", "sp_lo")}
         if len(sparams_kinds) > 1:
             raise DatasheetError(f"{spec}: sp_hi and sp_lo ran different netlists")

@@ -53,6 +53,13 @@ The range pin switches legs of the bias mirrors. In the low range the CB pair's
 reference current is half of its high-range value and the driver's is 70% of it, while
 the cascode line's current is the same in both ranges.
 
+After the range pin changes (a 10 ns edge), the driver's current settles to 1% of its
+new value within 104 ns and the CB pair's within 531 ns when the pin goes low, and within
+90 ns and 271 ns when it goes high again, over the four corners. The slowest case is
+ss_hot, where the pair settles in 531 ns after the pin goes low, and at tt the figures
+are 98, 368, 73 and 239 ns. They come from the ``powerup`` bench of the whole run of
+commit 10b7d6c, with the three drawn blocks extracted.
+
 Operating conditions
 --------------------
 
@@ -118,10 +125,11 @@ conditions that its conditions column names, in the high range unless the row sa
 otherwise. The lowest and highest values name the corner or sample
 that gave them. The typical value is the row's own figure at tt, so a row held over
 both supply extremes gives its worse one there, and a row of mismatch samples has none.
-The netlist column says what was simulated. "extracted core" means that
-``bazra_cbcore`` is the netlist extracted from its drawn layout (capacitance only) and
-that every other block is its schematic, "schematic" means schematics alone, and
-"model" means the behavioural model. The limits of the first table are the
+The netlist column says what was simulated. "extracted blocks" means that the bias
+block, the driver and the core (``bazra_bias``, ``bazra_drv`` and ``bazra_cbcore``) are
+the netlists extracted from their drawn layouts (capacitance only) and that the baluns
+are their lumped models, "schematic" means schematics alone, and "model" means the
+behavioural model. The limits of the first table are the
 specification's, and those of the second are the project's own. Stretch rows are
 printed and gate nothing. The tables come from the |run|.
 
@@ -209,18 +217,87 @@ the transistors and the model at the check point, which the fit never sees.
 .. include:: datasheet_tables.rst
    :start-after: .. model parameter table
 
-Drawn core
-----------
+Drawn blocks
+------------
+
+The bias block, the driver and the core are drawn from the kit's PCells, and each
+block's own sign-off configuration holds it to zero DRC errors, an LVS match and a true
+LEF abstract. The baluns, the coils and the wiring between blocks are lumped models, with
+a Q of 10 at 24 GHz for every coil and balun, and the top level carries the estimated
+inductance of the drawn tracks. Each block's own row, at tt, ss_cold and ff_cold, comes
+from the whole run of commit 10b7d6c on its extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 42 10 18
+
+   * - Block
+     - Size (um)
+     - Own row
+     - Limit
+     - Worst
+   * - ``bazra_bias``
+     - 182.8 x 144.3
+     - each output current against its multiple of ``iptat``, both ranges, into the
+       circuits that it feeds
+     - 2%
+     - 1.02% (ff_cold)
+   * - ``bazra_drv``
+     - 359.9 x 189.1
+     - Q1's collector current against eight one-stripe replicas
+     - 5%
+     - -0.05% (ss_cold)
+   * - ``bazra_cbcore``
+     - 352.9 x 102.4
+     - idle pair current against 32 one-stripe replicas
+     - 5%
+     - 2.89% (ss_cold)
+
+The table gives S21 at 24 GHz with the driver as its schematic and as extracted, with
+the bias block and the core extracted in both. The extracted column comes from the
+whole run of commit 10b7d6c, and the schematic column from single ``sp_hi`` and
+``sp_lo`` runs on the same commit with the driver's layout key taken out of a copy of
+the configuration.
+
+==========  ==================  ==================  ==================  ==================
+corner      high, schematic     high, extracted     low, schematic      low, extracted
+==========  ==================  ==================  ==================  ==================
+tt          18.47 dB            18.60 dB            16.42 dB            16.41 dB
+ss_cold     16.44 dB            16.32 dB            14.09 dB            13.90 dB
+ss_hot      15.65 dB            15.42 dB            13.39 dB            13.16 dB
+ff_cold     18.98 dB            19.43 dB            17.63 dB            17.92 dB
+==========  ==================  ==================  ==================  ==================
+
+.. figure:: bias_layout.png
+
+   ``bazra_bias``: the reference NMOS and its three sinks in one common-centroid array
+   of 32 units (bottom), and the three PMOS mirrors with each unit's series switch beside
+   it (top). From the layout script of commit 10b7d6c, plotted by ``make plot``.
+
+.. figure:: drv_layout.png
+
+   ``bazra_drv``: Q1's two devices with the replica between them under Q2's two devices,
+   the blocking, shunt, termination and cascode base capacitors, and the two line
+   amplifiers' interdigitated MOS in the row below. From the layout script of commit
+   10b7d6c, plotted by ``make plot``.
 
 .. figure:: cbcore_layout.png
 
-   The drawn layout of ``bazra_cbcore`` (the CB pair slices with their ballast
-   resistors, the base capacitors and the CB bias loop with its fast line regulator),
-   from the layout script of commit 58b4965, plotted by ``make plot``. It is the drawn layout, not a simulation.
+   ``bazra_cbcore``: the CB pair slices with their ballast resistors, the base
+   capacitors and the CB bias loop with its fast line regulator. From the layout script
+   of commit 10b7d6c, plotted by ``make plot``.
 
-The core is drawn from the kit's PCells, and its own sign-off configuration holds it to
-zero DRC errors and an LVS match. Every other block is a schematic, and every coil and balun is a lumped
-model with a Q of 10 at 24 GHz, outside the drawn core.
+The plots are the drawn layouts, not simulations.
+
+Views
+-----
+
+``make touchstone`` writes the amplifier's S-parameters from 1 to 60 GHz in 1 GHz
+steps, in the high and the low range at tt, ss_cold, ss_hot and ff_cold, with the three
+drawn blocks extracted, into ``build/touchstone/``. Each file's header names its range,
+its corner (process, supply and temperature) and the commit. ``make lef`` writes a LEF
+abstract of each drawn block (class BLOCK, its size, each port on the metal under its
+label and every other metal as an obstruction) into ``build/lef/``.
 
 Limits of validity
 ------------------

@@ -1437,3 +1437,84 @@ ports ``match``, ``base``, ``emit_ret``, ``term_ret`` and ``cas_ret``. The netli
 same circuit. One ``sp_hi`` run at tt on the schematic gave S21 18.053 dB, K 96.804, B1
 0.1939 and S11 -26.781 dB both before (commit 735e6ba) and after the move, and the two
 Touchstone files hold the same data from 1 to 60 GHz.
+
+DC power at tt
+--------------
+
+With the drawn core, the larger of the idle and driven DC power at tt and 2.0 V was
+111.4 mW (whole run of commit 58b4965), inside the specification's 120 mW but above the
+project's 110 mW target, which must hold while the output power stays at least 10 dBm
+at every corner. The lowest output power was 10.3 dBm at ss_cold, so the current could
+come only from a stage that does not set the output power. Q1 carried 100 times
+``i_ce``, because the replica's emitter follows the drop of ``i_ce`` in the CE
+reference string (100 rdeg against the replica's 8 rdeg) and Q1 is eight replicas.
+The driver is not the stage that compresses first, so its current was cut through the
+string.
+Each attempt ran ``tran_hi`` on the schematic (``--schematic``, commit 5b75137 with the
+string edited in a copy), where the unchanged design reads 111.76 mW at tt and
+10.56 dBm at ss_cold.
+
+===========================  ==========  =============  ============  =============
+string (Q1 against i_ce)     DC, tt      Pout ss_cold   Pout ss_hot   Pout ff_cold
+===========================  ==========  =============  ============  =============
+100 rdeg (100), as before    111.76 mW   10.56 dBm
+1: 88 rdeg (88)              110.01 mW   10.52 dBm
+2: 80 rdeg (80)              108.50 mW   10.45 dBm      11.00 dBm     12.80 dBm
+===========================  ==========  =============  ============  =============
+
+Attempt 1 fell 0.01 mW short. Attempt 2 meets the target, and its S21 at ss_hot rose
+from 15.77 to 15.90 dB (``sp_hi``, schematic). The string is now five rppd resistors of
+0.69 um, the nearest width on the 5 nm grid to a sixteenth of the degeneration's 11 um.
+With all three blocks extracted (commit 10b7d6c, single ``tran_hi`` runs) the DC power
+at tt is 107.49 mW and the output power at ss_cold 10.10 dBm.
+
+Reference string spacing
+------------------------
+
+Widening the drawn string's resistors from 0.55 to 0.69 um at the old 1.5 um pitch
+gave four ``Sal.b`` errors (salicide block spacing under 0.42 um) in ``drc`` of
+``signoff/drv.toml``. The pitch is now 1.65 um.
+
+Faults in drawn blocks
+----------------------
+
+Once the amplifier simulates a block's extracted netlist, a slip written only into the
+block's schematic no longer reaches the simulated netlist. It shows only as an LVS
+mismatch, and the fault's named row stays met. The ``mirror_half_diode``,
+``cascode_damping`` and ``cascode_cap`` patches therefore carry their slip in both the
+schematic and the layout script, and their entries rebuild the copy's extraction
+(``make extract``). The first layout form of the mirror slip drew the four diode units
+of the ``i_cb`` mirror at half width, which moved their drain and gate contacts off the
+row's buses, and the copy's extraction failed LVS. The slip now draws each diode unit
+with one 10 um finger instead of two, which keeps every contact in place. In a copy with
+the slip, ``tran_hi`` at tt on the extracted bias block read 145.3 mW against the
+120 mW of ``pdc_hi``.
+
+Drawn driver
+------------
+
+The base feed of Q1 is not symmetric. The coil's end lands on the bases of ``xq1a``,
+and those of ``xq1b`` are reached through about 39 um of Metal4 bridge, about 23 pH at
+0.6 pH/um, which no simulation carries because extraction gives capacitance only. The
+drawn tracks that are carried sit in the top level's inductors (``lge`` 23.8 pH,
+``lcret`` 32.5 pH and ``lw_d`` 54.6 pH, with the lengths beside them). The
+termination resistor is drawn 0.655 um long for the schematic's 0.654 um, the nearest
+length on the 5 nm grid.
+
+Damping fault on the extracted driver
+-------------------------------------
+
+With the driver extracted, the ``cascode_damping`` fault (the cascode base capacitor's
+20 ohm damping resistor written ten times too wide) is no longer caught. Single
+``hfring`` runs on commit 10b7d6c with the patch in a copy, its extraction rebuilt and
+the wide resistor in the extracted netlist, read 0.0025 to 0.0051 mV at the four
+corners, the same as without it. The same patched copy with the driver as its
+schematic, and the top level's new return inductors, reads 307 mV at tt and 367 mV at
+ff_cold. The extracted driver adds only capacitance and no track inductance inside the
+cell, and that capacitance at the cascode's base and collector stops the ring. Which of
+the two holds on silicon is open, so the damping resistor stays, and the fault stands
+planted as a listed miss.
+
+The whole run of commit 10b7d6c also read ``hf_ring`` at 0.0026 to 0.0051 mV, which
+``signoff`` took for a figure printed in the wrong unit. The figure is in mV, and the
+bench now says so (``as_printed``).

@@ -14,7 +14,8 @@ S21_HI = {"name": "s21_hi", "min": 12}
 BIAS_PM = {"name": "bias_pm", "min": 45}
 VCB_CB = {"name": "vcb_cb", "max": 3.5}
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
-CELLS = "* The cells of bench x\n* bazra_cbcore, extracted by the project\n.subckt bazra_cbcore e_p e_n\n.ends\n"
+CELLS = ("* The cells of bench x\n* bazra_bias, extracted by the project\n* bazra_drv, extracted by the project\n"
+         "* bazra_cbcore, extracted by the project\n.subckt bazra_cbcore e_p e_n\n.ends\n")
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -103,7 +104,7 @@ def test_small_run(tmp_path):
     row = tables.index("   * - S21 at 24 GHz, high range")
     assert tables[row + 1:row + 9] == [
         "     - at least 12 dB", "     - 16.06 (ss_hot)", "     - 18.8", "     - 19.52 (ff_cold)", "     - dB",
-        "     - every corner", "     - extracted core", "     - met"]
+        "     - every corner", "     - extracted blocks", "     - met"]
     assert "   * - Rollett K, lowest from 1 to 60 GHz, high range" in tables
     assert "     - 16.10 / 16.00 at -2 dBm in" in tables
     for name in ("sparams.png", "compression.png", "supply_pae.png"):
@@ -156,3 +157,11 @@ def test_missing_model_corner_fails(tmp_path, capsys):
     (run / "spec" / "model" / "ss_hot").rmdir()
     assert generate(tmp_path, run) == 1
     assert "no folder of ss_hot" in capsys.readouterr().err
+
+
+def test_partly_extracted_run_fails(tmp_path, capsys):
+    run = small_run(tmp_path / "run")
+    (run / "spec" / "sp_hi" / "ss_cold" / "cells.spice").write_text(
+        "* bazra_cbcore, extracted by the project\n.subckt bazra_cbcore e_p e_n\n.ends\n")
+    assert generate(tmp_path, run) == 1
+    assert "only bazra_cbcore of the drawn blocks extracted" in capsys.readouterr().err

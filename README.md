@@ -95,21 +95,52 @@ transient (-10, -6, +2 and +4 dBm, each held 4 ns), runs it in ngspice from -30 
 +8 dBm, and compares it at -2 dBm, which the fit never sees, with a 10 ns transistor
 run. `make sweep` runs the same at every corner outside CI.
 
-## Drawn core
+## Drawn blocks
 
-`layout/bazra_cbcore.py` draws `bazra_cbcore` from the PDK's PCells, and `make layout`
-writes `build/gds/bazra_cbcore.gds`. Its own configuration `signoff/cbcore.toml` holds
-it to zero DRC errors and an LVS match, simulates the extracted netlist between the two
-balun models at tt, ss_cold and ff_cold, and plants a shorted emitter ballast that LVS
-must catch. The core is 268 um by 102 um, with its device row 119 um long at an 11.35 um pitch, the two sides' buses drawn as mirror images and the bias loop's matched MOS interdigitated. `make plot` draws `doc/cbcore_layout.png`.
+The three transistor blocks are drawn from the PDK's PCells by short KLayout scripts
+(`layout/bazra_bias.py`, `layout/bazra_drv.py`, `layout/bazra_cbcore.py`), and
+`make layout` writes their GDS into `build/gds/`. Each block has its own configuration,
+which holds it to zero DRC errors and an LVS match, checks its LEF abstract (`lef`), and
+runs one row on the block alone at tt, ss_cold and ff_cold. The baluns, the coils and the
+wiring between blocks stay lumped models in the top level, which also carries the
+estimated inductance of the drawn tracks at 0.6 pH/um.
 
-The whole sign-off run simulates the core as Magic extracts it, with one change. Magic
+| block | size (LEF) | configuration | own row | limit | tt | worst |
+|---|---|---|---|---|---|---|
+| `bazra_bias` | 182.8 by 144.3 um | `signoff/bias.toml` | each output current against its multiple of `iptat`, both ranges, into the circuits it feeds | within 2% | 0.39% | 1.02% (ff_cold) |
+| `bazra_drv` | 359.9 by 189.1 um | `signoff/drv.toml` | Q1's collector current against eight one-stripe replicas, fed through its coil and loaded by the interstage balun | within 5% | -0.04% | -0.05% (ss_cold) |
+| `bazra_cbcore` | 352.9 by 102.4 um | `signoff/cbcore.toml` | idle pair current against 32 replicas, between the two balun models | within 5% | 1.95% | 2.89% (ss_cold) |
+
+The figures come from the same whole run as the results table. In the bias block the
+reference NMOS and its three sinks form one common-centroid array of 32 units, and each
+PMOS mirror's units are interdigitated with its diode units, each with its series
+switch beside it. In the driver Q1's two devices sit in one row with the replica between
+them, Q2's two devices directly above with the cascode base capacitor beside their bases,
+and the degeneration is drawn as two halves, one under each Q1 device. The core's device
+row is 119 um long at an 11.35 um pitch, with the two sides' buses drawn as mirror images.
+The bias loops' matched MOS are interdigitated in the driver and the core. A shorted
+degeneration resistor in the driver and a shorted emitter ballast in the core are
+planted as layout faults that LVS must catch. `make plot` draws `doc/*_layout.png`.
+
+The whole sign-off run simulates each block as Magic extracts it, with one change. Magic
 writes each finger of a MOS as its own device, and `make extract` combines the fingers
 of each device into one instance with `ng` fingers (`layout/merge_fingers.py`), which
 signoff matches against the schematic before every run. It must be run after every
-change to the layout.
+change to a layout.
 
+![drawn bias block](doc/bias_layout.png)
+![drawn driver](doc/drv_layout.png)
 ![drawn core](doc/cbcore_layout.png)
+
+## Views
+
+`make touchstone` writes the amplifier's S-parameters from 1 to 60 GHz in 1 GHz steps,
+both ranges at the four corners, with the three drawn blocks extracted, into
+`build/touchstone/bazra_RANGE_CORNER.s2p`. The header of each file names its range, its
+corner with process, supply and temperature, the commit and the extracted blocks.
+`make lef` writes a LEF abstract of each drawn block into `build/lef/` from its GDS
+(`layout/write_lef.py`): the block's size, each port of its subcircuit on the metal under
+its label, and all other metal as obstructions. Neither GDS nor LEF is committed.
 
 ## Interface
 
@@ -126,7 +157,7 @@ change to the layout.
 | subcircuit | file | ports |
 |---|---|---|
 | `bazra_bias` | `ip/bazra_bias.sp` | `vdd gnd iptat range i_ce i_cas i_cb` |
-| `bazra_drv` | `ip/bazra_drv.sp` | `rfin out vdd gnd i_ce i_cas` |
+| `bazra_drv` | `ip/bazra_drv.sp` | `rfin out vdd gnd i_ce i_cas match base emit_ret term_ret cas_ret` |
 | `bazra_ibal` | `ip/bazra_ibal.sp` | `p vdd s_p s_n gnd` |
 | `bazra_cbcore` | `ip/bazra_cbcore.sp` | `e_p e_n c_p c_n vdd gnd rfgnd i_cb line_out line_in` |
 | `bazra_obal` | `ip/bazra_obal.sp` | `c_p c_n vdd out gnd` |
@@ -152,11 +183,14 @@ SIGNOFF OPEN means that every failing item stands on `signoff/pending`.
 | command | what it does |
 |---|---|
 | `make tt` | runs every bench at the typical corner and prints its figures |
-| `make test` | the measurement tests, the whole sign-off run, and the pending list (what CI runs) |
+| `make test` | the measurement tests, the whole sign-off run, the Touchstone files and the pending list (what CI runs) |
 | `make review` | the recorded design-review runs (`review/`), outside CI |
 | `make crossings` | the six crossings of `review/crossings.toml`, outside CI |
-| `make layout` | draws the core into `build/gds/` (run by `make test`) |
-| `make extract` | extracts the drawn core into `build/extracted/` and combines its MOS fingers (run by `make test`, `make tt`, `make review` and `make crossings`) |
+| `make layout` | draws the bias block, the driver and the core into `build/gds/` (run by `make test`) |
+| `make extract` | extracts the drawn blocks into `build/extracted/` and combines their MOS fingers (run by `make test`, `make tt`, `make review` and `make crossings`) |
+| `make lef` | writes a LEF abstract of each drawn block into `build/lef/` (run by `make test`) |
+| `make plot` | draws the layout plots `doc/*_layout.png` |
+| `make touchstone` | writes the amplifier's S-parameters from 1 to 60 GHz, both ranges at every corner, into `build/touchstone/` (run by `make test`) |
 | `make model` | compiles `model/bazra_pa.va` into `build/model/` (run by `make test`) |
 | `make sweep` | fits the model at every corner and runs it from -30 to +8 dBm beside the transistor points, into `build/sweep/` (`record.txt`, `curves.csv`), outside CI |
 | `make vswr` | runs the load-mismatch bench into 2:1 at twelve phases, at ff_cold and at ff_cold moved to 125 C, into `build/vswr/` (`record.txt`), outside CI |
