@@ -306,12 +306,11 @@ The behavioural model has no memory and no frequency dependence. It is a memoryl
 limiter that holds at 24 GHz only, so it must not be used for S-parameters, stability,
 bias settling or thermal drift, nor away from the carrier. Its fit uses transistor
 points from -10 to +4 dBm, so its curves above +4 dBm are an extrapolation. Below
--10 dBm the model's gain differs from the transistors' S21 (the table's two
-small-signal columns) by at most 0.31 dB at tt, ss_cold and ff_cold, and it is 1.0 dB
-lower at ss_hot, because the fit favours the driven points. A fit with its gain held at
-S21, printed beside the free fit by the model bench, errs by 0.18 to 0.52 dB at -2 dBm
-against 0.15 to 0.28 dB for the free fit (limiter response, whole run of commit
-58b4965).
+-10 dBm the model's gain lies under the transistors' S21 (the table's two
+small-signal columns) by 0.07 to 0.60 dB, most at ss_cold and ss_hot, because the fit
+favours the driven points. A fit with its gain held at S21, printed beside the free fit
+by the model bench, errs by 0.19 to 0.46 dB at -2 dBm against 0.05 to 0.23 dB for the
+free fit (limiter response, whole run of commit 10b7d6c).
 
 The kit's HBT model heats each device from its own dissipation alone, with no thermal
 coupling between devices. The drawn pitch of the CB pair therefore does not enter the
@@ -320,7 +319,7 @@ gives, most of all in the middle of the row.
 
 Under -2 dBm drive at 125 C the CB pair's current rises before the CB bias loop settles
 it. With fast devices at 2.2 V its highest 1 ns mean in the first 40 ns of drive is
-1.36 times its idle value (``line_hold``, whole run of commit 58b4965), and the supply
+1.38 times its idle value (``line_hold``, whole run of commit 10b7d6c), and the supply
 must carry that peak.
 
 Rows that the named run missed are marked in the tables. The project's list of open

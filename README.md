@@ -26,62 +26,71 @@ rather than collector-emitter breakdown.
 ## Results
 
 The figures come from the whole sign-off run `signoff run signoff/bazra.toml` of
-2026-12-23 on commit 58b4965 (`make signoff`). In it `bazra_cbcore` is the netlist
-extracted from the drawn core (capacitance only, with each MOS's fingers combined), the
-other blocks are their schematics, and the model rows come from the behavioural model
-fitted in the same run. Corners are tt (2.0 V, 27 C), ss_cold (1.8 V, -40 C), ss_hot
-(1.8 V, 125 C) and ff_cold (2.2 V, -40 C). The datasheet (`doc/datasheet.rst`) gives the
-lowest, typical and highest value of every row.
+2026-12-23 on commit 10b7d6c (`make signoff`). In it the bias block, the driver and the
+core (`bazra_bias`, `bazra_drv`, `bazra_cbcore`) are the netlists extracted from their
+drawn layouts (capacitance only, with each MOS's fingers combined), the baluns are their
+lumped models, and the model rows come from the behavioural model fitted in the same
+run. Every locked row below holds at every corner with the three drawn blocks
+extracted. That run's verdict was SIGNOFF FAIL on two items that the next commit
+answers without a change to any circuit. `signoff` took the `hf_ring` figure, a few
+microvolts, for one printed in the wrong unit, and the bench now declares it in mV as
+printed. The `cascode_damping` fault is no longer caught on the extracted driver and is
+now listed as a miss (design notes). Corners are tt (2.0 V, 27 C), ss_cold (1.8 V,
+-40 C), ss_hot (1.8 V, 125 C) and ff_cold (2.2 V, -40 C). The datasheet
+(`doc/datasheet.rst`) gives the lowest, typical and highest value of every row.
 
 | figure | limit | tt | worst |
 |---|---|---|---|
-| S21 at 24 GHz, high range | at least 12 dB | 18.7 dB | 15.5 dB (ss_hot) |
-| S21 at 24 GHz, low range | at least 8 dB | 16.7 dB | 13.7 dB (ss_hot) |
-| output power, -2 dBm in, high range | at least 8 dBm | 13.3 dBm | 10.3 dBm (ss_cold) |
+| S21 at 24 GHz, high range | at least 12 dB | 18.6 dB | 15.4 dB (ss_hot) |
+| S21 at 24 GHz, low range | at least 8 dB | 16.4 dB | 13.2 dB (ss_hot) |
+| output power, -2 dBm in, high range | at least 8 dBm | 13.2 dBm | 10.1 dBm (ss_cold) |
 | output power over 20 mismatch samples, tt | at least 8 dBm | 12.5 to 13.7 dBm | |
-| S21 spread, -40 to 125 C | at most 3 dB | 0.71 dB | 1.18 dB (ss_cold) |
-| Rollett K, 1 to 60 GHz, lowest of both ranges | above 1 | 40.5 | 27.9 (ss_hot) |
-| B1, 1 to 60 GHz, lowest of both ranges | above 0 | 0.194 | 0.194 (ss_cold) |
-| Q1 peak VCE at 2.2 V, -2 dBm in | at most 1.5 V | 0.74 V | 0.83 V (ss_hot) |
-| cascode Q2 peak VCB at 2.2 V, -2 dBm in | at most 3.5 V | 1.78 V | 2.05 V (ff_cold) |
-| CB pair peak VCB at 2.2 V, -2 dBm in, worst of eight | at most 3.5 V | 2.49 V | 2.77 V (ff_cold) |
-| DC power at 2.0 V, idle and driven | at most 120 mW | 91.2 and 111.4 mW | |
-| bias loops' phase margin at 1.8 and 2.2 V | at least 45 deg | 64.1 deg | 60.1 deg (ff_cold) |
-| driver ring 0.8 ns after a 2 ps kick at the input | at most 1 mV | 0.003 mV | 0.040 mV (ss_hot) |
-| model output power at -2 dBm against the transistors | within 1 dB | 0.27 dB | 0.27 dB (tt) |
-| model small-signal gain against S21 (stretch) | within 1 dB | -0.13 dB | -1.01 dB (ss_hot), missed |
+| S21 spread, -40 to 125 C | at most 3 dB | 0.63 dB | 0.90 dB (ss_cold) |
+| Rollett K, 1 to 60 GHz, lowest of both ranges | above 1 | 39.3 | 31.0 (ss_hot) |
+| B1, 1 to 60 GHz, lowest of both ranges | above 0 | 0.197 | 0.196 (ss_cold) |
+| Q1 peak VCE at 2.2 V, -2 dBm in | at most 1.5 V | 0.74 V | 0.84 V (ss_hot) |
+| cascode Q2 peak VCB at 2.2 V, -2 dBm in | at most 3.5 V | 1.80 V | 1.96 V (ff_cold) |
+| CB pair peak VCB at 2.2 V, -2 dBm in, worst of eight | at most 3.5 V | 2.51 V | 2.77 V (ff_cold) |
+| DC power at 2.0 V, idle and driven | at most 120 mW | 86.3 and 107.5 mW | |
+| bias loops' phase margin at 1.8 and 2.2 V | at least 45 deg | 63.8 deg | 60.1 deg (ff_cold) |
+| driver ring 0.8 ns after a 2 ps kick at the input | at most 1 mV | 0.0032 mV | 0.0051 mV (ff_cold) |
+| model output power at -2 dBm against the transistors | within 1 dB | 0.19 dB | 0.23 dB (ss_hot) |
+| model small-signal gain against S21 (stretch) | within 1 dB | -0.26 dB | -0.60 dB (ss_cold) |
 | model peak PAE (stretch) | at least 15% | 20.0% | |
-| cascode Q2 peak VCB, +4 dBm in, 2.2 V (stretch) | at most 3.5 V | 1.93 V | 2.22 V (ff_cold) |
-| CB pair peak VCB, +4 dBm in, 2.2 V (stretch) | at most 3.5 V | 2.66 V | 2.97 V (ff_cold) |
-| Q1 peak VCE, +4 dBm in, 2.2 V (stretch) | at most 1.5 V | 1.06 V | 1.17 V (ss_hot) |
-| S11, 23 to 25 GHz (stretch) | at most -10 dB | -26.8 dB | -21.0 dB (ff_cold) |
-| CB pair imbalance, 3 sigma of 20 samples (stretch) | within 10% | -10.5 to +10.2%, missed | |
+| cascode Q2 peak VCB, +4 dBm in, 2.2 V (stretch) | at most 3.5 V | 1.96 V | 2.26 V (ff_cold) |
+| CB pair peak VCB, +4 dBm in, 2.2 V (stretch) | at most 3.5 V | 2.65 V | 3.00 V (ff_cold) |
+| Q1 peak VCE, +4 dBm in, 2.2 V (stretch) | at most 1.5 V | 1.03 V | 1.12 V (ss_hot) |
+| S11, 23 to 25 GHz (stretch) | at most -10 dB | -23.4 dB | -18.4 dB (ss_hot) |
+| CB pair imbalance, 3 sigma of 20 samples (stretch) | within 10% | -12.1 to +13.6%, missed | |
 | pair current against 32 replicas, idle | within 5% | 2.0% | 2.9% (ss_cold) |
 | bond-wire resonance Q | at most 2 | 0.93 | 1.17 (ff_cold) |
-| slowest CB common-mode ring Q, both ranges | at most 20 | 5.1 | 5.9 (ss_hot) |
+| slowest CB common-mode ring Q, both ranges | at most 20 | 5.1 | 6.0 (ss_hot) |
 | collector common-mode impedance at 48 GHz | at most 20 ohm | 7.3 ohm | 10.8 ohm (ff_cold) |
-| highest CB junction rise at its first peak, -2 dBm, 125 C, 2.2 V, 20 samples | at most 60 K | 28.8 to 35.1 K | |
-| pair current's highest 1 ns mean over 40 ns of drive against idle, ff, 125 C, 2.2 V | at most 1.4 | | 1.36 |
+| highest CB junction rise at its first peak, -2 dBm, 125 C, 2.2 V, 20 samples | at most 60 K | 27.5 to 34.5 K | |
+| pair current's highest 1 ns mean over 40 ns of drive against idle, ff, 125 C, 2.2 V | at most 1.4 | | 1.38 |
 | CB pair peak VCB into 2:1 at 30, 60 and 90 deg, ff, -40 and 125 C, 2.2 V | at most 3.5 V | | 3.42 V (60 deg, 125 C) |
-| cascode Q2 peak VCB and Q1 peak VCE into 2:1, same runs | at most 3.5 and 1.5 V | | 2.05 and 0.77 V |
-| output power in the 2:1 load, same runs | at least 8 dBm | | 14.7 dBm |
-| highest CB junction rise into 2:1, same runs | at most 60 K | | 28.2 K |
-| supply current with `iptat` at zero, 125 C, 2.2 V, both ranges | at most 100 uA | 44.9 uA | 58.5 uA (ff_cold) |
+| cascode Q2 peak VCB and Q1 peak VCE into 2:1, same runs | at most 3.5 and 1.5 V | | 2.11 and 0.78 V |
+| output power in the 2:1 load, same runs | at least 8 dBm | | 14.8 dBm |
+| highest CB junction rise into 2:1, same runs | at most 60 K | | 27.3 K |
+| supply current with `iptat` at zero, 125 C, 2.2 V, both ranges | at most 100 uA | 41.1 uA | 61.9 uA (ff_cold) |
 
-The driven supply power at tt is 8.6 mW inside its limit. At ss_hot and 2.2 V the driven supply power reads 141.8 mW. The emitter bus
+The driven supply power at tt is 12.5 mW inside its limit, and 2.5 mW inside the
+project's 110 mW target, since Q1 runs at 80 times `i_ce` instead of 100 (design notes,
+DC power at tt). At ss_hot and 2.2 V the driven supply power reads 137.2 mW. The emitter bus
 inductance of the drawn core steps up the CB pair's input, and it raised the gain by
 about 2.5 dB over the schematic's when the core was first drawn (single-bench runs on
 the extracted core, design notes). A fast shunt regulator in the core holds the CB base
-line under drive, so at ff, 125 C and 2.2 V the pair's current rises to 1.36 times its
+line under drive, so at ff, 125 C and 2.2 V the pair's current rises to 1.38 times its
 idle value in the first 40 ns of drive, where it had doubled. The driver's cascode base
 capacitor returns through 20 ohm, without which the cascode oscillated near 150 to
-160 GHz at tt, ss_cold and ff_cold. The benches' 2 ps step hid that ring until the drive
-kicked it up, so the `hfring` bench kicks the amplifier and reads it at a 0.2 ps step.
+160 GHz at tt, ss_cold and ff_cold on its schematic. The benches' 2 ps step hid that ring
+until the drive kicked it up, so the `hfring` bench kicks the amplifier and reads it at a
+0.2 ps step. On the extracted driver no ring shows even with that resistor at 2 ohm.
 The output balun's primary halves are coupled at 0.8, which lowers each half's
 common-mode inductance from 50 to 17 pH, moves the collectors' common-mode resonance away
 from 72 GHz and keeps the pair's peak VCB into a 2:1 load under 3.5 V.
-`make vswr` and `make burst` records on the same commit are in the design notes and the
-datasheet. The CB pair's imbalance misses its 10% target, which three recorded attempts
+The `make vswr` and `make burst` records in the design notes and the datasheet are from
+commit 58b4965, with the core alone extracted. The CB pair's imbalance misses its 10% target, which three recorded attempts
 show out of reach without giving up margin on binding rows (design notes and the
 pending list). The 30 ns `tran_hi` run at tt held the output power within 0.1 dB of its
 final value from 4 ns on (schematic), so the bench runs 10 ns. The crossings of process,
