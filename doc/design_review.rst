@@ -279,10 +279,13 @@ Findings
        20 pH base return, which the 2 ps step damped at small amplitude. A 20 ohm resistor
        in series with the base capacitor stops it, and the ``hf_ring`` row with the
        ``cascode_damping`` fault holds it (design notes, Cascode oscillation near
-       160 GHz). The stretch row ``model_small`` reads -0.13, -0.31, -1.01 and +0.03 dB
-       at tt, ss_cold, ss_hot and ff_cold, missed at ss_hot, and the model bench prints
-       the held-gain fit beside the free fit (0.18 to 0.52 dB at -2 dBm against 0.15 to
-       0.28 dB). ``model_agree`` keeps the free fit.
+       160 GHz). The stretch row ``model_small`` read -0.13, -0.31, -1.01 and +0.03 dB
+       at tt, ss_cold, ss_hot and ff_cold in the whole run of commit 58b4965, missed at
+       ss_hot, and -0.26, -0.60, -0.58 and -0.07 dB, met at every corner, in the whole
+       run of commit 10b7d6c with the three drawn blocks extracted and Q1 at 80 times
+       ``i_ce``. The model bench prints the held-gain fit beside the free fit (0.19 to
+       0.46 dB at -2 dBm against 0.05 to 0.23 dB in the later run). ``model_agree``
+       keeps the free fit.
    * - 31
      - The new rows and two more drawn blocks would take the whole run past its CPU time.
      - likely miss
@@ -292,8 +295,11 @@ Findings
        8 CPU-seconds a corner, and ``vswr`` 160 to 190 CPU-seconds a run (six in CI). The
        twelve-phase sweep and the bursts are the make targets ``vswr`` and ``burst``.
        ``make signoff`` on commit 58b4965 took 145.7 CPU-minutes and 30.2 minutes of wall
-       time, beside ``make vswr`` and ``make burst`` on the same eight cores. The README
-       gives the clean-clone ``.ci/run``.
+       time, beside ``make vswr`` and ``make burst`` on the same eight cores. With the
+       driver and the bias block drawn and extracted, ``make signoff`` on commit 10b7d6c
+       took 137.6 CPU-minutes and 19.8 minutes of wall time. ``signoff/bias.toml`` and
+       ``signoff/drv.toml`` take about half a CPU-minute each. The README gives the
+       clean-clone ``.ci/run``.
    * - 32
      - The supply-damping patch left the comment "8 ohm" on the line that it writes a
        tenth as long.
