@@ -170,30 +170,30 @@ Load mismatch and bursts
 Into a 2:1 load at -2 dBm in, high range, with fast devices at 2.2 V, the amplifier
 holds every breakdown limit at each of twelve phases 30 degrees apart, at -40 C and at
 125 C. The table gives the worst phase, 60 degrees, and the phase of the lowest output
-power, from ``make vswr`` on the extracted core of commit 58b4965 (12 ns runs, peaks
-read between samples, currents over the last nanosecond).
+power, from ``make vswr`` on commit e9e10eb with the three drawn blocks extracted (12 ns
+runs, peaks read between samples, currents over the last nanosecond).
 
 =====================================  ===========  ===========  ===========  ===========
 figure                                 60 deg,      60 deg,      210 deg,     limit
                                        -40 C        125 C        -40 C
 =====================================  ===========  ===========  ===========  ===========
-CB pair peak VCB, worst of eight       3.362 V      3.424 V      2.182 V      3.5 V
-cascode Q2 peak VCB                    1.982 V      1.975 V      1.989 V      3.5 V
-Q1 peak VCE                            0.670 V      0.768 V      0.660 V      1.5 V
-output power in the load               14.88 dBm    14.79 dBm    11.84 dBm    8 dBm
-CB pair DC current                     41.7 mA      46.2 mA      42.6 mA
-highest CB junction rise               21.3 K       27.3 K       29.2 K       60 K
-supply power                           120.4 mW     146.4 mW     123.0 mW
+CB pair peak VCB, worst of eight       3.280 V      3.416 V      2.200 V      3.5 V
+cascode Q2 peak VCB                    1.957 V      2.034 V      1.892 V      3.5 V
+Q1 peak VCE                            0.657 V      0.770 V      0.637 V      1.5 V
+output power in the load               14.88 dBm    14.85 dBm    11.93 dBm    8 dBm
+CB pair DC current                     41.3 mA      46.3 mA      42.8 mA
+highest CB junction rise               19.8 K       26.4 K       28.3 K       60 K
+supply power                           116.7 mW     141.3 mW     120.4 mW
 =====================================  ===========  ===========  ===========  ===========
 
-Over all twelve phases at 125 C the pair's current stays between 46 and 53 mA, the
-junction rise at most 34.1 K, and the supply power at most 161.9 mW.
+Over all twelve phases at 125 C the pair's current stays between 46 and 54 mA, the
+junction rise at most 33.8 K, and the supply power at most 158.0 mW.
 
 Keyed in bursts of 60 ns on and 30 ns off at -2 dBm, with fast devices at 125 C and
 2.2 V, each burst's output lies within 0.11 dB of the settled output of an unbroken tone
-(14.58 dBm) from 20 ns into the burst on. The pair's current peaks at 52.2 mA within
+(14.92 dBm) from 20 ns into the burst on. The pair's current peaks at 52.8 mA within
 2 ns of each burst's start, from 38.5 mA idle, and the highest junction rise is 32.2 K
-(``make burst`` on the extracted core of commit 58b4965).
+(``make burst`` on commit e9e10eb, with the three drawn blocks extracted).
 
 Behavioural model
 -----------------

@@ -1161,9 +1161,26 @@ within 0.5 dB of that value. The pair current and the junction rise of each burs
 set beside those of the unbroken run over the same times. A run that fails is written
 into the record and fails the target, while a missed burst is only written in.
 
-The record of the final design (commit 58b4965, the fast line regulator drawn, the
-damped cascode base and the output balun of the load-mismatch fix; extracted core,
-nominal devices) meets the target in both bursts. The settled output power is
+The record of commit e9e10eb, with the three drawn blocks extracted and Q1 at 80 times
+``i_ce``, meets the target in both bursts. The settled output power is 14.924 dBm and
+the idle pair current 38.53 mA in both runs. The unbroken run took 17.2 minutes of
+analysis and the burst run 14.2, and the whole ``make burst`` 17.6 minutes of wall time
+and 31.9 CPU-minutes, beside ``make vswr``.
+
+=====================================================  ===============  ===============
+figure                                                 burst 1          burst 2
+=====================================================  ===============  ===============
+span                                                   1 to 61 ns       91 to 151 ns
+largest deviation from 14.924 dBm, from 20 ns in       +0.072 dB        +0.108 dB
+target, within 0.5 dB                                  met              met
+pair current, highest 1 ns, burst and unbroken         52.84, 52.84 mA  52.51, 49.06 mA
+pair current, last ns, burst and unbroken              48.74, 48.74 mA  48.65, 48.97 mA
+highest junction rise, burst and unbroken              32.20, 32.20 K   31.56, 27.69 K
+=====================================================  ===============  ===============
+
+The record of commit 58b4965 (the fast line regulator drawn, the damped cascode base
+and the output balun of the load-mismatch fix; core alone extracted, nominal devices)
+meets the target in both bursts. The settled output power is
 14.583 dBm and the idle pair current 38.53 mA in both runs.
 
 =====================================================  ===============  ===============
@@ -1334,8 +1351,44 @@ samples by a parabola through each crest, the load power is the 24 GHz power int
 resistor, and the pair current, line voltage and junction rise are read over the last
 nanosecond of the 12 ns run. No run failed in either record.
 
-The record of the final design (commit 58b4965, with the damped cascode base, the fast
-line regulator drawn and the output balun of attempt 3) took 3017 CPU-seconds and 28.1
+The record of commit e9e10eb, with the driver and the bias block drawn and extracted
+beside the core and Q1 at 80 times ``i_ce``, took 2244 CPU-seconds and 13.0 minutes of
+wall time at ``-j 3``, beside ``make burst``. Every row is met at every phase, and the
+worst phase stays at 60 degrees: 3.280 V at -40 C and 3.416 V at 125 C on the pair,
+against 3.362 V and 3.424 V in the record of commit 58b4965 below. The lowest power in
+the load is 11.93 dBm (210 degrees, -40 C).
+
+========  ===========  ============  ===============  ==========  ==========  =========  ========  ========  ===========
+temp (C)  phase (deg)  pair VCB (V)  cascode VCB (V)  Q1 VCE (V)  load (dBm)  pair (mA)  line (V)  rise (K)  supply (mW)
+========  ===========  ============  ===============  ==========  ==========  =========  ========  ========  ===========
+-40       0            3.161         1.898            0.645       14.90       44.0       0.913     22.1      122.8
+-40       30           3.139         1.910            0.653       14.87       41.9       0.911     20.4      118.0
+-40       60           3.280         1.957            0.657       14.88       41.3       0.910     19.8      116.7
+-40       90           3.272         2.010            0.647       14.93       42.7       0.912     20.7      119.9
+-40       120          3.041         1.967            0.639       13.99       43.3       0.914     23.8      121.4
+-40       150          2.672         1.940            0.637       12.94       42.9       0.914     26.2      120.6
+-40       180          2.384         1.913            0.637       12.23       42.8       0.914     27.6      120.2
+-40       210          2.200         1.892            0.637       11.93       42.8       0.914     28.3      120.4
+-40       240          2.120         1.878            0.637       12.03       43.1       0.914     28.4      121.0
+-40       270          2.237         1.869            0.638       12.53       43.6       0.914     27.8      122.1
+-40       300          2.572         1.877            0.640       13.40       44.4       0.914     26.4      123.8
+-40       330          2.982         1.898            0.642       14.52       45.2       0.914     24.1      125.7
+125       0            3.179         1.982            0.752       14.86       50.8       0.817     29.3      151.7
+125       30           3.255         1.992            0.761       14.81       46.9       0.815     26.9      142.9
+125       60           3.416         2.034            0.770       14.85       46.3       0.814     26.4      141.3
+125       90           3.320         2.106            0.777       15.01       48.3       0.816     27.3      145.8
+125       120          3.218         2.150            0.766       14.91       52.0       0.819     29.6      154.4
+125       150          2.869         2.105            0.747       13.92       51.8       0.819     32.0      154.3
+125       180          2.537         2.063            0.741       13.10       50.3       0.819     33.2      151.0
+125       210          2.342         2.035            0.739       12.72       49.6       0.819     33.8      149.5
+125       240          2.281         2.017            0.739       12.77       49.7       0.819     33.8      149.7
+125       270          2.414         2.012            0.740       13.23       50.6       0.819     33.4      151.6
+125       300          2.759         2.018            0.742       14.07       52.3       0.819     32.4      155.4
+125       330          3.076         2.014            0.747       14.81       53.6       0.819     31.2      158.0
+========  ===========  ============  ===============  ==========  ==========  =========  ========  ========  ===========
+
+The record of commit 58b4965 (with the damped cascode base, the fast
+line regulator drawn and the output balun of attempt 3; core alone extracted) took 3017 CPU-seconds and 28.1
 minutes of wall time at ``-j 3`` beside a whole run. Every row is met, and the worst
 phase stays at 60 degrees at both temperatures, so the rows keep 30, 60 and 90 degrees.
 

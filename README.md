@@ -89,8 +89,9 @@ until the drive kicked it up, so the `hfring` bench kicks the amplifier and read
 The output balun's primary halves are coupled at 0.8, which lowers each half's
 common-mode inductance from 50 to 17 pH, moves the collectors' common-mode resonance away
 from 72 GHz and keeps the pair's peak VCB into a 2:1 load under 3.5 V.
-The `make vswr` and `make burst` records in the design notes and the datasheet are from
-commit 58b4965, with the core alone extracted. The CB pair's imbalance misses its 10% target, which three recorded attempts
+`make vswr` and `make burst` on commit e9e10eb, with the three blocks extracted, met
+every mismatch limit at all twelve phases and the 0.5 dB burst target (design notes and
+datasheet). The CB pair's imbalance misses its 10% target, which three recorded attempts
 show out of reach without giving up margin on binding rows (design notes and the
 pending list). The 30 ns `tran_hi` run at tt held the output power within 0.1 dB of its
 final value from 4 ns on (schematic), so the bench runs 10 ns. The crossings of process,
@@ -209,10 +210,10 @@ SIGNOFF OPEN means that every failing item stands on `signoff/pending`.
 `make test` builds a virtual environment under `build/` with numpy, scipy,
 scikit-rf, matplotlib and pytest. Runs land under `build/signoff/`.
 
-A clean-clone `.ci/run` of commit 436db0c on 2026-12-23 (empty HOME, `/usr/bin/time`
-around it, 8 cores) exited 0 in 21.1 minutes of wall time and 141.9 CPU-minutes (user
-and system), under the 180 CPU-minutes that a two-core machine allows. The run before
-it, of commit 0aab48c, took 23.4 minutes and 161.3 CPU-minutes.
+A clean-clone `.ci/run` of commit 0948c85 on 2026-12-23 (empty HOME, `/usr/bin/time`
+around it, 8 cores), with the three drawn blocks extracted, exited 0 in 21.0 minutes of
+wall time and 136.8 CPU-minutes (user and system), under the 180 CPU-minutes that a
+two-core machine allows.
 
 ## Open items
 
