@@ -1551,8 +1551,8 @@ and those of ``xq1b`` are reached through about 39 um of Metal4 bridge, about 23
 0.6 pH/um, which no simulation carries because extraction gives capacitance only. The
 drawn tracks that are carried sit in the top level's inductors (``lge`` 23.8 pH,
 ``lcret`` 32.5 pH and ``lw_d`` 54.6 pH, with the lengths beside them). The
-termination resistor is drawn 0.655 um long for the schematic's 0.654 um, the nearest
-length on the 5 nm grid.
+termination resistor was drawn 0.655 um long for the schematic's 0.654 um, the nearest
+length on the 5 nm grid, and the schematic now gives 0.655 um too.
 
 Damping fault on the extracted driver
 -------------------------------------
@@ -1571,3 +1571,19 @@ planted as a listed miss.
 The whole run of commit 10b7d6c also read ``hf_ring`` at 0.0026 to 0.0051 mV, which
 ``signoff`` took for a figure printed in the wrong unit. The figure is in mV, and the
 bench now says so (``as_printed``).
+
+LEF abstracts
+-------------
+
+The first abstract of the core failed ``lef`` in three items, because the writer shifted
+every shape so that the block's corner sat at the origin, while the check reads the
+shapes in the GDS's own coordinates. The abstract now keeps the GDS coordinates and
+gives the offset in ``ORIGIN``. The same abstract listed 36 pins, one for every label in
+the core, inner nets included. Only the ports of the block's subcircuit in ``ip/`` are
+pins now, and a port without a label stops the writer.
+
+Layout plots in monochrome
+--------------------------
+
+The plot script asked KLayout for a monochrome image, so the first core plot showed
+every layer in black. It now saves in colour, each layer with its own colour.

@@ -13,7 +13,7 @@ xrbf line_ce base gnd rppd w=1u l={lbf}
 * input termination
 * the 60 ohm shunt sets the base drive, so the gain no longer follows q1's input
 * impedance, which moves with transit time and base resistance over temperature
-xrterm base bterm gnd rppd w=4u l=0.654u $ 60 ohm
+xrterm base bterm gnd rppd w=4u l=0.655u $ 60 ohm, on the 5 nm grid
 xcterm bterm term_ret cap_cmim w=40u l=40u $ 2.4 pf
 
 * common emitter

@@ -229,7 +229,6 @@ box("Metal5", CCB_X + 0.5, RDAMP_Y + 0.5, CCB_X + 9.5, CCB_Y + 1.0)
 stack("Metal1", "Metal5", CCB_X + 5.0, RDAMP_Y + 0.78, columns=8, rows=1)
 
 # termination: base through rterm to the 2.4 pf capacitor on term_ret
-# 0.655 um for the schematic's 0.654, the nearest length on the 5 nm grid
 RT_Y = -1.6 - 0.785
 box("Metal1", -20.0, -1.6, -SIDE - 3.5, -1.02)
 place("rppd", {"w": "4u", "l": "0.655u"}, -20.0, RT_Y)
