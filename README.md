@@ -204,7 +204,7 @@ SIGNOFF OPEN means that every failing item stands on `signoff/pending`.
 | `make model` | compiles `model/bazra_pa.va` into `build/model/` (run by `make test`) |
 | `make sweep` | fits the model at every corner and runs it from -30 to +8 dBm beside the transistor points, into `build/sweep/` (`record.txt`, `curves.csv`), outside CI |
 | `make vswr` | runs the load-mismatch bench into 2:1 at twelve phases, at ff_cold and at ff_cold moved to 125 C, into `build/vswr/` (`record.txt`), outside CI |
-| `make burst` | runs two 60 ns bursts of -2 dBm 30 ns apart beside a 150 ns unbroken tone, at ff_cold moved to 125 C and 2.2 V, on the extracted core, into `build/burst/` (`record.txt`), outside CI |
+| `make burst` | runs two 60 ns bursts of -2 dBm 30 ns apart beside a 150 ns unbroken tone, at ff_cold moved to 125 C and 2.2 V, with the drawn blocks extracted, into `build/burst/` (`record.txt`), outside CI |
 | `make datasheet` | draws the datasheet's plots and writes its tables from a whole run (`RUN`, named by `LABEL`) |
 
 `make test` builds a virtual environment under `build/` with numpy, scipy,
