@@ -1,7 +1,9 @@
 PYTHON ?= python3
 VENV := build/venv
 PDK_ROOT ?= /opt/pdk
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+# the kit's PCell library writes its preprocessed modules under TMPDIR with fixed names,
+# so each tree keeps its own, or the fault copies' parallel builds overwrite each other's
+KLAYOUT := mkdir -p build/tmp && KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(CURDIR)/build/tmp klayout -zz -r
 DRAWN := bazra_cbcore bazra_bias bazra_drv
 BENCHES := sp_hi sp_lo spread tran_hi overdrive match loop powerup supply cmkick balun hog
 

@@ -1587,3 +1587,14 @@ Layout plots in monochrome
 
 The plot script asked KLayout for a monochrome image, so the first core plot showed
 every layer in black. It now saves in colour, each layer with its own colour.
+
+Parallel layout builds of the fault copies
+------------------------------------------
+
+A clean-clone CI run of commit 249e8bf failed two faults' builds (``mirror_half_diode``
+and ``cascode_cap``) with "No such file or directory: /tmp/via_stack_code_pre.py". The
+kit's PCell library writes each preprocessed PCell module under the temporary folder
+with a fixed name and removes it after loading, and ``signoff`` builds the fault copies
+in parallel, so one copy's KLayout removed the file that another was about to load. The
+run before it, of commit 0948c85, had passed by chance. Every KLayout call of the
+Makefile now sets ``TMPDIR`` to the tree's own ``build/tmp``.
