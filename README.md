@@ -210,10 +210,12 @@ SIGNOFF OPEN means that every failing item stands on `signoff/pending`.
 `make test` builds a virtual environment under `build/` with numpy, scipy,
 scikit-rf, matplotlib and pytest. Runs land under `build/signoff/`.
 
-A clean-clone `.ci/run` of commit 0948c85 on 2026-12-23 (empty HOME, `/usr/bin/time`
-around it, 8 cores), with the three drawn blocks extracted, exited 0 in 21.0 minutes of
-wall time and 136.8 CPU-minutes (user and system), under the 180 CPU-minutes that a
-two-core machine allows.
+A clean-clone `.ci/run` of commit 363bcec on 2026-12-23 (empty HOME, `/usr/bin/time`
+around it, 8 cores), with the three drawn blocks extracted, exited 0 in 20.1 minutes of
+wall time and 131.0 CPU-minutes (user and system), under the 180 CPU-minutes that a
+two-core machine allows. The clean-clone run of commit 249e8bf before it failed two
+fault builds on the kit's shared temporary files (design notes, Parallel layout builds
+of the fault copies).
 
 ## Open items
 
