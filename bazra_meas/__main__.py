@@ -112,6 +112,7 @@ def main(argv=None):
     tran.add_argument("--peaks-from", type=float, help="s, start of the peak voltages (default: whole record)")
     tran.add_argument("--between", action="store_true",
                       help="read each peak voltage between samples, by a parabola through its crest")
+    tran.add_argument("--pin-dbm", type=float, help="available input power, dBm, for the power-added efficiency")
 
     settle = commands.add_parser("settle", help="settling of the i_* columns of a wrdata file")
     settle.add_argument("file")
@@ -222,7 +223,8 @@ def main(argv=None):
         elif args.command == "settle":
             figures = settle_figures(args.file, segments(args.segment), args.compare, args.band)
         else:
-            figures = tran_figures(args.file, args.f0, args.idle, args.window, args.peaks_from, args.between)
+            figures = tran_figures(args.file, args.f0, args.idle, args.window, args.peaks_from, args.between,
+                                   args.pin_dbm)
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise MeasError(f"{name} is {value}")

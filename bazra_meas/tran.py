@@ -14,6 +14,7 @@ PEAKS = (
     ("vcb_", "vcb_cb_max"),
     ("vcb_cas_", "vcb_cas_max"),
     ("vcb_pair_", "vcb_pair_max"),
+    ("vcb_ps_", "vcb_ps_max"),
 )
 
 
@@ -162,7 +163,28 @@ def tone_power_into_dbm(time, values, current, f0, stop, cycles):
     return float(10 * np.log10(power / 1e-3))
 
 
-def tran_figures(path, f0, idle, window, peaks_from=None, between=False):
+def input_match(time, vin, iin, f0, stop, cycles, reference=LOAD_OHM):
+    """Impedance and return loss at f0 of a port, from its voltage and the current into it.
+
+    Returns (impedance in ohm, return loss in dB against reference). Raises MeasError
+    when no current flows at f0 or the real part of the impedance is negative, which
+    points to a reversed current.
+    """
+    voltage = tone(time, vin, f0, stop, cycles)
+    current = tone(time, iin, f0, stop, cycles)
+    if abs(current) == 0:
+        raise MeasError(f"no current at {f0:g} Hz into the port in the window ending at {stop:.4g} s")
+    impedance = voltage / current
+    if impedance.real < 0:
+        raise MeasError(f"the port's impedance at {f0:g} Hz has a negative real part "
+                        f"({impedance.real:.4g} ohm), so the sign of iin is likely reversed")
+    reflection = abs((impedance - reference) / (impedance + reference))
+    if reflection == 0:
+        raise MeasError(f"the port is matched exactly at {f0:g} Hz, so its return loss is unbounded")
+    return impedance, float(-20 * np.log10(reflection))
+
+
+def tran_figures(path, f0, idle, window, peaks_from=None, between=False, pin_dbm=None):
     """Figures of one tran_hi wrdata file as a dict, in print order.
 
     idle is (T0, T1) in s. window is rounded down to whole cycles of f0, and the
@@ -173,6 +195,13 @@ def tran_figures(path, f0, idle, window, peaks_from=None, between=False):
     With an iload column, the current into a load other than 50 ohm, the power
     figures are pload_dbm, pload_prev_dbm and pload_drift_db in place of pout_*, and
     give the f0 power into that load from vout and iload.
+
+    A psup_ps column, the supply power of one stage of several, gives that stage's
+    ps_pdc_idle_mw, ps_pdc_drive_mw and ps_pdc_mw as psup gives pdc_*. Columns vin and
+    iin, the voltage at a stage's input and the current into it, give its impedance at
+    f0 (zin_re_ohm, zin_im_ohm) and its return loss against 50 ohm (rl_in_db) over the
+    last window. With pin_dbm, the available input power in dBm, pae_pct is the
+    power-added efficiency of the last window against the driven supply power.
 
     Each peak figure of PEAKS is the highest value of the columns named with its
     prefix, given only when such columns exist, so vcb_cb_max covers the vcb_cas_*
@@ -223,6 +252,30 @@ def tran_figures(path, f0, idle, window, peaks_from=None, between=False):
         "pdc_drive_mw": pdc_drive,
         "pdc_mw": max(pdc_idle, pdc_drive),
     }
+    if pin_dbm is not None:
+        gain_mw = 10 ** (pout / 10) - 10 ** (pin_dbm / 10)
+        figures["pae_pct"] = 100 * gain_mw / pdc_drive
+
+    if "psup_ps" in columns:
+        stage_idle = 1e3 * mean_over(time, columns["psup_ps"], idle_start, idle_stop)
+        stage_drive = 1e3 * mean_over(time, columns["psup_ps"], stop - span, stop)
+        if stage_idle <= 0 or stage_drive <= 0:
+            raise MeasError(f"{path}: mean psup_ps is not positive (idle {stage_idle:g} mW, "
+                            f"driven {stage_drive:g} mW), so its sign is likely reversed")
+        figures["ps_pdc_idle_mw"] = stage_idle
+        figures["ps_pdc_drive_mw"] = stage_drive
+        figures["ps_pdc_mw"] = max(stage_idle, stage_drive)
+
+    if ("vin" in columns) != ("iin" in columns):
+        raise MeasError(f"{path}: vin and iin go together, and only one of them is there")
+    if "vin" in columns:
+        try:
+            impedance, return_loss = input_match(time, columns["vin"], columns["iin"], f0, stop, cycles)
+        except MeasError as error:
+            raise MeasError(f"{path}: {error}") from None
+        figures["zin_re_ohm"] = float(impedance.real)
+        figures["zin_im_ohm"] = float(impedance.imag)
+        figures["rl_in_db"] = return_loss
     if "vcm" in columns:
         try:
             second = tone(time, columns["vcm"], 2 * f0, stop, 2 * cycles)

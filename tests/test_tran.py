@@ -412,3 +412,88 @@ def test_reversed_load_current_fails(tmp_path):
                                                    "psup": np.full_like(time, 0.05)})
     with pytest.raises(MeasError, match="reversed.dat: .*sign of iload"):
         tran_figures(tmp_path / "reversed.dat", F0, IDLE, WINDOW)
+
+
+@pytest.mark.parametrize("idle, drive", [(0.130, 0.300), (0.310, 0.300)],
+                         ids=["drive_higher", "idle_higher"])
+def test_stage_supply_power(tmp_path, idle, drive):
+    # the whole supply at 50 mW and the stage's lead at its own levels
+    tone_record(tmp_path / "stage.dat", 1e-9 + 25 * PERIOD,
+                psup_ps=lambda time: np.where(time < 1e-9, idle, drive))
+    figures = tran_figures(tmp_path / "stage.dat", F0, IDLE, WINDOW)
+    assert figures["ps_pdc_idle_mw"] == pytest.approx(1e3 * idle, rel=1e-3)
+    assert figures["ps_pdc_drive_mw"] == pytest.approx(1e3 * drive, rel=1e-3)
+    assert figures["ps_pdc_mw"] == pytest.approx(1e3 * max(idle, drive), rel=1e-3)
+    assert figures["pdc_mw"] == pytest.approx(50, rel=1e-3)
+
+
+def test_reversed_stage_supply_fails(tmp_path):
+    tone_record(tmp_path / "stage.dat", 1e-9 + 25 * PERIOD,
+                psup_ps=lambda time: np.full_like(time, -0.2))
+    with pytest.raises(MeasError, match="stage.dat: mean psup_ps is not positive"):
+        tran_figures(tmp_path / "stage.dat", F0, IDLE, WINDOW)
+
+
+def port_record(path, impedance, sign=1):
+    # 0.4 V at the port, with a DC level and a second harmonic on both columns
+    time = uneven_time(1e-9 + 25 * PERIOD)
+    omega = 2 * np.pi * F0
+    vin = 0.1 + 0.4 * np.sin(omega * time) + 0.05 * np.sin(2 * omega * time)
+    iin = sign * (0.4 / abs(impedance) * np.sin(omega * time - np.angle(impedance))
+                  + 0.01 * np.sin(2 * omega * time + 0.3))
+    write_wrdata(path, time, {"vout": np.sin(omega * time), "psup": np.full_like(time, 0.05),
+                              "vin": vin, "iin": iin})
+
+
+@pytest.mark.parametrize("impedance", [30 + 20j, 2500 / (30 + 20j), 50 - 5j],
+                         ids=["low", "its_inverse", "near_match"])
+def test_input_return_loss(tmp_path, impedance):
+    # 30 + j20 and 2500 / (30 + j20) reflect the same magnitude, so only zin tells them apart
+    port_record(tmp_path / "port.dat", impedance)
+    figures = tran_figures(tmp_path / "port.dat", F0, IDLE, WINDOW)
+    expected = -20 * np.log10(abs((impedance - 50) / (impedance + 50)))
+    assert figures["zin_re_ohm"] == pytest.approx(impedance.real, rel=2e-3)
+    assert figures["zin_im_ohm"] == pytest.approx(impedance.imag, abs=0.05)
+    assert figures["rl_in_db"] == pytest.approx(expected, abs=0.02)
+
+
+def test_reversed_input_current_fails(tmp_path):
+    port_record(tmp_path / "port.dat", 30 + 20j, sign=-1)
+    with pytest.raises(MeasError, match="port.dat: .*sign of iin"):
+        tran_figures(tmp_path / "port.dat", F0, IDLE, WINDOW)
+
+
+def test_input_voltage_without_current_fails(tmp_path):
+    tone_record(tmp_path / "half.dat", 1e-9 + 25 * PERIOD, vin=lambda time: np.sin(2 * np.pi * F0 * time))
+    with pytest.raises(MeasError, match="half.dat: vin and iin go together"):
+        tran_figures(tmp_path / "half.dat", F0, IDLE, WINDOW)
+
+
+@pytest.mark.parametrize("pin_dbm", [-2.0, 3.0])
+def test_power_added_efficiency(tmp_path, pin_dbm):
+    # 6.4 mW out, 50 mW driven supply
+    tone_record(tmp_path / "pae.dat", 1e-9 + 25 * PERIOD)
+    figures = tran_figures(tmp_path / "pae.dat", F0, IDLE, WINDOW, pin_dbm=pin_dbm)
+    assert figures["pae_pct"] == pytest.approx(100 * (6.4 - 10 ** (pin_dbm / 10)) / 50, abs=0.1)
+    assert "pae_pct" not in tran_figures(tmp_path / "pae.dat", F0, IDLE, WINDOW)
+
+
+@pytest.mark.parametrize("stage", [(3.1, 2.7), (2.7, 3.1)], ids=["p_higher", "n_higher"])
+def test_stage_peaks(tmp_path, stage):
+    tone_record(tmp_path / "stage.dat", 1e-9 + 25 * PERIOD,
+                vcb_pair_p1=spike(2.4, 5), vcb_ps_p1=spike(stage[0], 6), vcb_ps_n7=spike(stage[1], -1))
+    figures = tran_figures(tmp_path / "stage.dat", F0, IDLE, WINDOW)
+    assert figures["vcb_ps_max"] == pytest.approx(3.1)
+    assert figures["vcb_pair_max"] == pytest.approx(2.4)
+    assert figures["vcb_cb_max"] == pytest.approx(3.1)
+
+
+def test_cli_stage_figures(tmp_path):
+    port_record(tmp_path / "port.dat", 30 + 20j)
+    result = run_cli("tran", tmp_path / "port.dat", "--f0", "24e9", "--idle", "0.1e-9:0.9e-9",
+                     "--window", str(WINDOW), "--pin-dbm", "-2")
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert ["pae_pct", "zin_re_ohm", "zin_im_ohm", "rl_in_db"] == [name for name in printed if name in (
+        "pae_pct", "zin_re_ohm", "zin_im_ohm", "rl_in_db")]
+    assert float(printed["rl_in_db"]) == pytest.approx(-20 * np.log10(abs((-20 + 20j) / (80 + 20j))), abs=0.02)
