@@ -11,6 +11,7 @@ from .hold import hold_figures
 from .model import model_figures
 from .ring import ring_figures
 from .sparams import s21_spread, sparam_figures
+from .samples import sample_record
 from .settle import settle_figures
 from .sweep import collect
 from .touchstone import extracted_cells, write_views
@@ -185,7 +186,16 @@ def main(argv=None):
     vswr.add_argument("--vdd", type=float)
     vswr.add_argument("--out", required=True)
 
+    samples = commands.add_parser("samples", help="table of one bench's mismatch samples from their run folders")
+    samples.add_argument("runs", help="the bench's folder of run folders")
+    samples.add_argument("--count", type=int, required=True, help="samples 1 to COUNT")
+    samples.add_argument("--figure", action="append", required=True, help="a printed figure to tabulate")
+    samples.add_argument("--out", required=True)
+
     args = parser.parse_args(argv)
+    if args.command == "samples":
+        return print_record("samples", args.out, lambda: sample_record(
+            args.runs, args.count, args.figure, args.out))
     if args.command == "touchstone":
         return print_record("touchstone", args.out, lambda: write_views(
             args.runs, labelled(args.range), args.corner, args.commit, extracted_cells(args.config), args.out))
