@@ -7,7 +7,7 @@ KLAYOUT := mkdir -p build/tmp && KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/k
 DRAWN := bazra_cbcore bazra_bias bazra_drv
 BENCHES := sp_hi sp_lo spread tran_hi overdrive match loop powerup supply cmkick balun hog
 
-.PHONY: all venv model sweep vswr burst touchstone test pytest signoff tt review crossings layout extract lef plot datasheet clean
+.PHONY: all venv model sweep vswr burst ps_hog touchstone test pytest signoff tt review crossings layout extract lef plot datasheet clean
 
 all: test
 
@@ -125,6 +125,20 @@ burst: venv extract
 	mkdir -p build/burst; mv build/burst.log build/burst/sim.log; \
 	$(VENV)/bin/python -m bazra_meas burst-record build/burst/sim.log --run continuous:gap=0 --run burst:gap=30 \
 	    --corner ff_cold --temp 125 --vdd 2.2 $(BURST_WINDOWS) --target 0.5 --out build/burst || status=1; \
+	exit $$status
+
+# the power stage alone at +15 dbm, ff, 125 c and 2.2 v, with ten fixed-seed mismatch
+# samples to the junctions' first peak. A sample that fails is written into
+# build/ps_hog/record.txt and fails the target
+PS_HOG_SAMPLES := 10
+
+ps_hog: venv extract
+	status=0; \
+	signoff sim review/ps_review.toml ps_hog --corner ff_cold --samples $(PS_HOG_SAMPLES) -j 2 --out build/ps_hog \
+	    --at temp=125 --at vdd=2.2 > build/ps_hog.log 2>&1 || status=1; \
+	mkdir -p build/ps_hog; mv build/ps_hog.log build/ps_hog/sim.log; \
+	$(VENV)/bin/python -m bazra_meas samples build/ps_hog/spec/ps_hog --count $(PS_HOG_SAMPLES) \
+	    --figure tj_rise_max_k --figure slice_max_ratio --out build/ps_hog || status=1; \
 	exit $$status
 
 # s-parameters of the amplifier from 1 to 60 ghz, both ranges at every corner, with the
