@@ -1598,3 +1598,120 @@ with a fixed name and removes it after loading, and ``signoff`` builds the fault
 in parallel, so one copy's KLayout removed the file that another was about to load. The
 run before it, of commit 0948c85, had passed by chance. Every KLayout call of the
 Makefile now sets ``TMPDIR`` to the tree's own ``build/tmp``.
+
+Output balun halves at 0.7
+--------------------------
+
+The 2:1 rows held only with the output balun's primary halves coupled at 0.8, more than a
+drawn symmetric spiral gives. With the halves at 0.7 (88.24 pH each, so that the whole
+primary stays 300 pH), ``vswr`` at 60 degrees, ff_cold moved to 125 C and 2.2 V read
+3.512 V on the pair against 3.416 V at 0.8. A Fourier split of its collector swing
+showed the cause: the common mode at 2f rose from 0.213 to 0.269 V, because each half
+leaves 26 pH for common mode where it left 17 pH. The collectors' common-mode impedance
+in place at 48 GHz follows that (an AC current into both collectors in a scratch deck:
+5.3 ohm at 0.8, 7.1 ohm at 0.7), and a peak near 65 GHz sits close to 3f. Single runs
+at 60 degrees, 125 C, with the drawn blocks extracted:
+
+==================================================  ====================  ====================
+circuit at kh 0.7 unless named                      pair VCB              CM at 2f
+==================================================  ====================  ====================
+kh 0.8, as it was                                   3.416 V               0.213 V
+kh 0.7                                              3.512 V               0.269 V
+4.2 ohm rsil in series with the trap capacitor      3.956 V               0.435 V
+8 ohm rsil in series with the trap capacitor        4.120 V
+trap capacitor 7.1, 10 or 20 um (from 14.4 um)      4.78, 4.08, 4.01 V    0.58, 0.39, 0.81 V
+80 ohm damping across the feed halved               3.504 V               0.278 V
+==================================================  ====================  ====================
+
+Damping the trap raises the impedance at 2f, so three attempts followed, each judged
+first at 30, 60 and 90 degrees and then over the twelve phases of the load-mismatch
+record at both couplings.
+
+1. The trap retuned (13.5 um at 0.7, 13 um at 0.6), which brings the in-place impedance
+   at 48 GHz to 4.9 and 5.9 ohm. At 0.7 the three phases held (3.465 V worst), at 0.6 the
+   pair read 3.548 V at 60 degrees, 125 C.
+2. A damped trap near 71 GHz from each collector to ground (rsil, 224 pH with Q = 10,
+   20 fF and a 20 pH return), with the tuning capacitor cut from 46 to 35 fF for the
+   traps' load at 24 GHz. Its rsil (w = 2 um, l = 7.24 um) reads 43.3 ohm at ss_hot, so
+   the output balun lost 1.247 dB there against the 1.2 dB row. The pair held at 0.6
+   (3.419 V worst at the three phases).
+3. The same traps with the rsil at l = 2 um (11 ohm at 27 C, 16 ohm at ss_hot). The
+   twelve-phase record holds every 2:1 row at 0.7 and at 0.6 at both temperatures:
+
+   ======================================  ================  ================
+   worst of 24 runs                        halves at 0.7     halves at 0.6
+   ======================================  ================  ================
+   pair peak VCB (at most 3.5 V)           3.371 V           3.394 V
+   cascode peak VCB (at most 3.5 V)        2.151 V           2.149 V
+   Q1 peak VCE (at most 1.5 V)             0.773 V           0.773 V
+   load power (at least 8 dBm)             11.90 dBm         11.90 dBm
+   junction rise (at most 60 K)            33.8 K            33.9 K
+   ======================================  ================  ================
+
+   Both worst peaks are at 60 degrees and 125 C, and the lowest load power at 210 degrees
+   and -40 C. The sweep ran as 24 single ``signoff sim`` runs of ``vswr`` in a scratch
+   copy of the tree, joined by ``bazra_meas vswr`` (2865 and 2732 CPU-s), because
+   ``make vswr`` rebuilds the shared extraction.
+
+The halves are now at 0.7 with the third attempt's traps. At tt, ss_cold, ss_hot and
+ff_cold single runs read ``obal_loss`` 1.135, 1.141, 1.161 and 1.130 dB (1.095 to 1.105 dB
+at 0.8), ``obal_zcm48`` 8.8, 5.9, 5.7 and 12.8 ohm, ``cm_q_hi`` 4.8, 4.7, 5.5 and 4.1,
+``s21_hi`` 18.51, 16.22, 15.30 and 19.38 dB and ``pout_hi`` 13.16, 10.02, 10.52 and
+14.30 dBm. The traps' and the tuning capacitors lie under the 7 um side that the PDK's
+``cap_cmim`` model states as its lower bound, as the tuning capacitors of both amplifier
+baluns already did, so their values rest on the model's area and perimeter terms outside
+its stated range.
+
+Power stage
+-----------
+
+The entries below were met while building the power stage ``bazra_ps`` and the chain
+``bazra_chain`` on 2026-12-24. Their figures come from single ``signoff sim
+signoff/ps.toml`` runs and from scratch decks built on the same benches, with the stage's
+blocks as their schematics and the drawn blocks of ``bazra`` extracted.
+
+Unregulated stage line
+^^^^^^^^^^^^^^^^^^^^^^
+
+In the core's first cut the line's pull-up (25 units) met a shunt of an Nx = 10 diode
+and 20 ohm, which took about 1.35 mA, so the sink ``xmn2`` was off. The line sat where
+pull-up and shunt met, and the pair ran 52 mA at tt and 53.8 mA at ss_hot instead of
+following the reference. The pull-up is now 30 units and the shunt an Nx = 4 diode with
+40 ohm. The same first cut stopped ``chain_tran`` at its first time step ("timestep too
+small; initial timepoint") with the line at 0.826 V against a 0.987 V set point.
+
+Stage loop margin
+^^^^^^^^^^^^^^^^^
+
+With the CB core's compensation (1 pF Miller, a 2 pF and 290 ohm lead on the sink's
+gate) the stage's loop had 29 to 37 degrees of margin. The replica loop crossed near
+20 MHz, close to the fast loop, and the lead gave little phase back against the sink's
+own 1.7 pF of gate. The Miller capacitor is now 3 pF and the lead 7.8 pF with 550 ohm.
+
+Stage replica and the input balun
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The replica's emitter resistor copies 120 secondary halves of the input balun. When the
+balun's half went from 16.6 to 30.4 pH the pair ran 15.6% below its replica at tt, and
+the replica's ``rhalf`` was set to the balun's value. The balun was then retuned to
+21.6 pH a half (0.521 ohm at DC), while ``rhalf`` stayed at the older 0.7335 ohm until
+the first cut was committed with 0.521 ohm.
+
+Driven emitter input
+^^^^^^^^^^^^^^^^^^^^
+
+The first input balun was matched to about 1 ohm a side, the plan's sum. The emitters
+read 2.1 to 2.3 ohm a side with 0.67 pF when driven at +13 dBm (tt) and 1.42 ohm with
+0.166 pF a side idle, so the loss in place was 1.6 dB and the stage's input inductive
+(S11 of -7.5 dB at tt). The balun is now matched between the idle and the driven load,
+with a loss of 1.27 to 1.31 dB and S11 of -11.3 to -13.5 dB.
+
+Stage collectors' common mode
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The output balun's first common-mode path rang at 58 GHz with a Q of 15.7 at tt, the
+pair's collector capacitance and the wires against the centre-tap trap. An rsil in
+series with the trap capacitor brings the ring's Q under 2.1. The centre tap was first
+fed through 158 pH, whose Q = 10 resistance (2.4 ohm) dropped about 0.3 V of the
+collectors' headroom under drive at tt. The feed is now 40 pH across a 3.3 ohm rsil, at
+the cost of the collectors' common-mode impedance at 48 GHz (18.6 ohm at tt, from 4 ohm).
