@@ -30,10 +30,10 @@ cw_sn e_n gnd 4f
 re_n e_n gnd 2.23
 ce_n e_n gnd 0.67p
 
-* output balun from a 20 ohm differential source at the collectors into 50 ohm
+* output balun from a 37 ohm differential source at the collectors into 50 ohm
 * the source floats between the collectors, so it does not load the common mode
 icd k_n k_p dc 0 ac 0
-rsrc k_p k_n 20
+rsrc k_p k_n 37
 icp gnd k_p dc 0 ac 0
 icn gnd k_n dc 0 ac 0
 ccp k_p gnd 260f ; twelve npn13g2 of nx 10 at 2 v, 21 ff each
@@ -67,10 +67,10 @@ alter iin acmag=0
 alter icd acmag=1
 ac lin 1 24e9 24e9
 let vd = v(k_p)-v(k_n)
-let pin_o = 0.5*real(vd*conj(1-vd/20))
+let pin_o = 0.5*real(vd*conj(1-vd/37))
 let pout_o = 0.5*mag(v(rfout))^2/50
 let ps_obal_loss_db = 10*log10(pin_o/pout_o)
-let zo = vd/(1-vd/20)
+let zo = vd/(1-vd/37)
 let ps_obal_rin_ohm = real(zo)
 let ps_obal_xin_ohm = imag(zo)
 echo "ps_obal_loss_db = $&ps_obal_loss_db"

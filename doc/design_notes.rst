@@ -1715,3 +1715,61 @@ series with the trap capacitor brings the ring's Q under 2.1. The centre tap was
 fed through 158 pH, whose Q = 10 resistance (2.4 ohm) dropped about 0.3 V of the
 collectors' headroom under drive at tt. The feed is now 40 pH across a 3.3 ohm rsil, at
 the cost of the collectors' common-mode impedance at 48 GHz (18.6 ohm at tt, from 4 ohm).
+
+Stage load line
+^^^^^^^^^^^^^^^
+
+A CB stage passes the driver's current, so the stage's output rises only with its load
+line. With the first cut's 20 ohm the chain gave 13.22 dBm at ss_cold in the whole ps run
+of commit b5c043e, and the collectors swung 0.48 V a side there with 55 mA, far from
+their floor. The driven emitters read about 2.1 ohm a side, twice the plan's sum, so the
+stage's gain under drive was 3.6 to 5.5 dB. The output balun was retuned for higher
+load lines with an AC run of the balun alone, each checked in ``chain_tran`` (single
+runs, 12 ns, input balun and idle current as in the first cut unless named):
+
+=============================  =====================  ===================  =======================
+load line (differential)       tt: pout, PAE          ss_cold: pout        ff, 2.2 V: stage VCB
+=============================  =====================  ===================  =======================
+20 ohm (first cut)             18.11 dBm, 14.6%       13.52 dBm            2.36 V (-40 C)
+26 ohm                         18.82 dBm, 17.7%       14.18 dBm
+28.5 ohm                       19.20 dBm, 19.3%
+40 ohm                                                15.97 dBm            3.44 V (-40 C), 3.58 V (125 C)
+46 ohm                         20.79 dBm, 28.5%       16.51 dBm            3.78 V (-40 C), 3.84 V (125 C)
+37.5 ohm, idle 0.4 mA/stripe   21.32 dBm, 28.3%       16.91 dBm            3.67 V (125 C)
+=============================  =====================  ===================  =======================
+
+The last line also drew 365.4 mW for the stage at tt against the 350 mW row. Five input
+balun retunes for a lower driven input, to draw more of the driver's power, each broke
+a row: S11 at tt of -8.8 and -10.35 dB, -8.8 dB at ff_cold and -9.7 dB at ss_hot, or
+1.57 dB of input balun loss. No load line meets both the chain's 16 dBm at ss_cold,
+which asks for about 40.5 ohm, and the stage's 3.5 V collector-base peak at ff, 125 C
+and 2.2 V, which allows about 38 ohm. The load line is now 37 ohm (``lph`` 29.58 pH,
+``ls`` 166.05 pH), which keeps the stress row and leaves ``chain_pout`` at ss_cold on the
+pending list with the best figure of the whole run.
+
+Stage line hold
+^^^^^^^^^^^^^^^
+
+``ps_line_hold`` compares the pair's highest 1 ns mean over 40 ns of +15 dBm with its
+idle current. At that drive the stage runs deep class B, and its DC current is the
+rectified drive current, about twice the idle current, whatever the line does: with the
+line held by a 1 uF scratch capacitor the first cut still read 2.21 against 2.33 on its
+own regulator (single ``ps_hold`` runs at ff, 125 C, 2.2 V). Only the idle current
+moves the ratio, and the stage's DC power at tt bounds it:
+
+=====================================  ============  ========================================
+idle at tt (replica reference)         hold ratio    chain at tt
+=====================================  ============  ========================================
+0.25 mA a stripe (5 rsec), 20 ohm      2.33, 2.44    PAE 14.6%, stage 327 mW
+0.25 mA a stripe, 46 ohm               2.30          PAE 28.5%, stage 307 mW
+0.4 mA a stripe (8 rsec), first cut    1.70          PAE 15.0%
+0.4 mA a stripe, 46 ohm                1.61          PAE 30.4%, stage 342 mW
+0.4 mA a stripe, 37.5 ohm                            stage 365.4 mW, over 350 mW
+0.55 mA a stripe (11 rsec), first cut  1.3975        the chain's transient stopped at its first time step
+=====================================  ============  ========================================
+
+The first line is the whole ps run of commit b5c043e and a single run, the others single
+runs, some on scratch copies of earlier trees. An idle current that holds the ratio under
+1.4 (0.55 mA a stripe) costs more than the stage's 350 mW at tt, since 0.4 mA a stripe
+already costs 342 to 365 mW. The idle stays at 0.25 mA a stripe and the row stands on
+the pending list with its figure.

@@ -1,5 +1,5 @@
 * power stage output balun: centre-tapped primary on the collectors, secondary into the 50 ohm port
-.subckt bazra_ps_obal c_p c_n vdd out gnd lph=22.8p ls=216p lf=40p wcp=16.2u wcs=9.1u wtr=10.7u kw=0.8 kh=0.6
+.subckt bazra_ps_obal c_p c_n vdd out gnd lph=29.58p ls=166.05p lf=40p wcp=10.81u wcs=10.25u wtr=10.7u kw=0.8 kh=0.6
 .param w0='2*3.14159265*24e9'
 
 * whole primary and the coupling of each half to the secondary
@@ -7,8 +7,10 @@
 .param rph='w0*lph*(1+kh)/10' rs='w0*ls/10' rf='w0*lf/10'
 
 * primary halves, q of 10 on the whole winding
-* the whole primary is 73 ph, which with xctp and the pair's 0.26 pf a side sets 20 ohm
-* differential at the collectors
+* the whole primary is 95 ph, which with xctp and the pair's 0.26 pf a side sets 37 ohm
+* differential at the collectors. the driver sets the stage's current, so this load line
+* trades the output at ss and 1.8 v against the collector-base peak at ff and 2.2 v,
+* which reached 3.58 v at 125 c with 40 ohm
 lp1 c_p pa {lph}
 rp1 pa ct {rph}
 lp2 ct pb {lph}
@@ -44,6 +46,6 @@ xcdec vdd dret cap_cmim w=40u l=40u
 ldret dret gnd 20p
 
 * tuning
-xctp c_p c_n cap_cmim w={wcp} l={wcp} ; 0.4 pf
-xcts out gnd cap_cmim w={wcs} l={wcs} ; 0.13 pf
+xctp c_p c_n cap_cmim w={wcp} l={wcp} ; 0.18 pf
+xcts out gnd cap_cmim w={wcs} l={wcs} ; 0.16 pf
 .ends bazra_ps_obal
