@@ -5,7 +5,11 @@ The plan was reviewed three times before design work, and once more as a list of
 cases, by reviewers who had no part in it. Nothing was simulated in those reviews. The
 table keeps each finding with its failing case, its severity, the fix that was made or
 the reason for none, and the test or run that covers it. Findings 20 to 26 came from a
-fourth review of the landed amplifier. Findings 12 to 15 were raised
+fourth review of the landed amplifier, and findings 33 to 38 from a sixth review of the
+amplifier with its three drawn blocks and of the power stage's plan, finding 33 from
+runs outside CI. The power stage's figures are from the whole ``signoff run
+signoff/ps.toml`` of 2026-12-24 on commit 81f6a92, with the stage as its schematic and the
+drawn blocks of ``bazra`` extracted. Findings 12 to 15 were raised
 again as a separate list of cases after the plan was fixed. Results are from the
 schematic. Unless a row names another run, they come from the whole sign-off run of
 2026-12-22 on the circuits of commit 54db324.
@@ -307,3 +311,56 @@ Findings
      - The comment says what the faulted line is.
      - ``tests/faults/supply_damping.patch`` now says about 0.8 ohm on that line. Its
        ``[[fault]]`` entry on ``spec:supply_q`` runs in every whole run.
+   * - 33
+     - The 2:1 rows held only with the output balun's primary halves coupled at 0.8. At
+       60 degrees, -2 dBm in and 2.2 V the pair's peak VCB read 3.43 and 3.58 V at ff,
+       -40 C and 125 C with the halves at 0.7, and 3.52 and 3.69 V at 0.6.
+     - risk
+     - The halves are at 0.7 (88.24 pH each). The centre-tap trap is retuned (13.5 um)
+       and each collector has a damped trap near 71 GHz (rsil, 224 pH, 20 fF). Two
+       attempts before it are recorded (design notes, Output balun halves at 0.7).
+     - Twelve-phase load-mismatch records at 0.7 and at 0.6, both temperatures, as
+       single ``vswr`` runs in a scratch copy (design notes): pair VCB 3.371 and 3.394 V
+       at worst, every 2:1 row met. The 2:1 rows run in CI at 0.7 (``mismatch_*``).
+   * - 34
+     - A 25 ohm load line with 0.95 V a side at ss_cold would leave the chain at or under
+       16 dBm there.
+     - likely miss
+     - The load line was first 20 ohm and is now 37 ohm, because the driven emitters
+       read about 2.1 ohm a side where the plan summed 1 ohm. No load line meets both
+       16 dBm at ss_cold and the stage's 3.5 V collector-base peak at ff, 125 C, 2.2 V
+       (design notes, Stage load line).
+     - ``chain_tran`` at ss_cold (``chain_pout``): 15.59 dBm in the whole ps run of commit 81f6a92 (15.83 dBm at ss_hot, 20.18 dBm at tt). The row stands on the
+       pending list.
+   * - 35
+     - The pair passes the driver's current. With 80 stripes a side it would run past
+       ``ikf`` at ff and 2.2 V, and the stage's DC power and the chain's PAE would miss.
+     - likely miss
+     - 120 stripes a side (twelve Nx = 10 devices), a 350 mW bound on the stage's DC
+       power at tt and a 20% PAE row at tt.
+     - ``chain_tran``: 314.2 mW at tt (``ps_pdc``), 24.4% (``chain_pae``), and
+       1.98 and 2.04 mA peak a stripe at ff_cold and 125 C, 2.2 V (``ps_istripe``, printed).
+   * - 36
+     - Inside the chain the driver sees the stage's drive-dependent input, while its own
+       stress rows run into 50 ohm.
+     - likely miss
+     - The chain's two 2.2 V runs hold the driver's Q1 VCE and CB VCB at the
+       specification's limits beside the stage's own peaks.
+     - ``chain_tran`` at ff_cold and at ff_cold moved to 125 C (``chain_vce_ce``,
+       ``chain_vcb_cas``, ``chain_vcb_pair``, their ``_hot`` rows, ``ps_vcb``):
+       Q1 VCE 0.643 and 0.751 V, cascode VCB 2.011 and 2.115 V, pair VCB 2.919 and 3.033 V, the stage's VCB 3.276 and 3.427 V at -40 and 125 C in the whole ps run of commit 81f6a92. The stage's large-signal input return loss is 15.76 dB at worst
+       (``ps_rl_in``).
+   * - 37
+     - The first plan for the drawn stage came to about 219 CPU-minutes.
+     - blocks
+     - ``make ps_hog`` and the chain's load-mismatch sweep stay make targets. The stage's
+       2.2 V rows at -40 C read the nominal ff_cold run, so ``chain_tran`` runs six times,
+       not seven.
+     - The whole ps run of commit 81f6a92 took 34.2 CPU-minutes and 7.4 minutes of wall time. Single runs while designing cost (``chain_tran`` 184 to 270 CPU-s a run, ``ps_hold`` 253 to 283, ``ps_cmkick`` 11 to 17 a corner, ``ps_loop`` 6 to 11, ``ps_sp`` 4 to 7, ``chain_sp`` about 8, ``ps_balun`` and ``ps_supply`` under 2, ``ps_powerup`` 6 to 8, ``ps_standby`` 7 to 9, ``ps_match`` about 3 a run, in CPU-s). The README gives the clean-clone ``.ci/run`` under ``/usr/bin/time``.
+   * - 38
+     - The stage drives about 40 mA a side of 48 GHz in phase, which K and B1 do not see,
+       nor the supply leads' resonance.
+     - risk
+     - The stage has its own common-mode ring and supply-lead rows.
+     - ``ps_cmkick`` (``ps_cm_q_hi``, ``ps_cm_q_lo``): 1.48 to 2.06 in the high range and 1.48 to 2.07 in the low range. ``ps_supply``
+       (``ps_supply_q``): 0.79 to 1.06.

@@ -86,9 +86,13 @@ capacitor returns through 20 ohm, without which the cascode oscillated near 150 
 160 GHz at tt, ss_cold and ff_cold on its schematic. The benches' 2 ps step hid that ring
 until the drive kicked it up, so the `hfring` bench kicks the amplifier and reads it at a
 0.2 ps step. On the extracted driver no ring shows even with that resistor at 2 ohm.
-The output balun's primary halves are coupled at 0.8, which lowers each half's
-common-mode inductance from 50 to 17 pH, moves the collectors' common-mode resonance away
-from 72 GHz and keeps the pair's peak VCB into a 2:1 load under 3.5 V.
+The table's run had the output balun's primary halves coupled at 0.8. They are now
+coupled at 0.7, as a drawn symmetric spiral gives, with the centre-tap trap retuned and a
+damped trap near 71 GHz on each collector. In single runs on the new balun the pair's
+peak VCB into 2:1 is at most 3.371 V over twelve phases at both temperatures (3.394 V with
+the halves at 0.6). S21 moved by at most 0.12 dB at the four corners and the output
+power by at most 0.08 dB at tt, ss_cold and ff_cold (design notes, Output balun halves
+at 0.7).
 `make vswr` and `make burst` on commit e9e10eb, with the three blocks extracted, met
 every mismatch limit at all twelve phases and the 0.5 dB burst target (design notes and
 datasheet). The CB pair's imbalance misses its 10% target, which three recorded attempts
@@ -104,6 +108,85 @@ Iq + a vout^2. The `model` bench fits it at each corner to one stepped transisto
 transient (-10, -6, +2 and +4 dBm, each held 4 ns), runs it in ngspice from -30 to
 +8 dBm, and compares it at -2 dBm, which the fit never sees, with a 10 ns transistor
 run. `make sweep` runs the same at every corner outside CI.
+
+## Power stage and chain
+
+`bazra_ps` is a 24 GHz power stage with a 50 ohm input and a 50 ohm output, which raises
+the driver's 10 to 14 dBm to the level that a radar transmitter wants at its antenna
+port. `bazra_chain` is `bazra` and `bazra_ps` joined by a 100 um 50 ohm track, each on its
+own supply pad and reference pin, with one range pin. The stage is a differential
+common-base pair, for the same reasons as the driver's second stage and because at 1.8 V
+a CB collector keeps the most swing. Its input balun takes the 50 ohm input to the
+emitters through a centre-tapped secondary whose centre tap returns them to `gnd`. The
+pair has 12 npn13G2 devices of ten stripes a side, each with an rsil emitter ballast and
+a base capacitor returned on `rfgnd`. The output balun's centre-tapped primary feeds the
+collectors from `vdd` on a 37 ohm differential load line, with a damped common-mode trap
+at its centre tap, and its secondary drives the 50 ohm output. A one-stripe replica with an error amplifier and a
+fast line regulator holds the pair's base line, as in `bazra_cbcore`, sized for the
+stage's larger outward base current. The stage's reference comes from its own instance
+of the drawn `bazra_bias`, whose `i_cb` output feeds the replica loop, so the range pin
+halves the pair's current in the low range.
+
+```
+ bazra_chain
+ rfin --> [ bazra ] --> 100 um track --> [ bazra_ps ] --> rfout
+          vdd, iptat, range              vdd_ps, iptat_ps, range
+
+ bazra_ps
+ iptat --> [ bazra_bias ] -- i_cb --> replica, error amplifier, line regulator
+                                              | base line
+ rfin --> [ bazra_ps_ibal ] --> [ bazra_ps_core: 2 x 12 CB devices ] --> [ bazra_ps_obal ] --> rfout
+          primary to gnd,        ballast, base caps on rfgnd            centre tap at vdd,
+          CT secondary to gnd                                            secondary to gnd
+```
+
+The figures come from the whole sign-off run `signoff run signoff/ps.toml` of 2026-12-24
+on commit 81f6a92, with the stage's blocks as their schematics and the drawn blocks of
+`bazra` (and the stage's own `bazra_bias`) extracted. Corners are those of the amplifier.
+The chain is driven from 50 ohm at -2 dBm, high range, and both supply pads are fed from
+one source, each through its own pair of leads (1 nH and 0.1 ohm each way).
+
+| figure | limit | tt | worst |
+|---|---|---|---|
+| chain output power, -2 dBm in | at least 16 dBm | 20.18 dBm | 15.59 dBm (ss_cold), missed |
+| chain power-added efficiency, both supplies | at least 20% at tt | 24.4% | |
+| the stage's DC power from 2.0 V, the larger of idle and driven | at most 350 mW at tt | 314.2 mW | |
+| the stage's large-signal input return loss | at least 10 dB | | 15.76 dB (ss_hot) |
+| the stage's peak VCB at 2.2 V, ff, -40 and 125 C | at most 3.5 V | | 3.276 and 3.427 V |
+| the driver's Q1 VCE, cascode VCB and pair VCB in the chain, same runs | at most 1.5, 3.5 and 3.5 V | | 0.751, 2.115 and 3.033 V |
+| the stage's junction rise, same runs | at most 60 K | | 10.5 K |
+| the stage's peak current a stripe, same runs (printed) | | | 2.04 mA |
+| chain output power, low range (printed) | | 15.06 dBm | |
+| the stage's K and B1, 1 to 60 GHz, both ranges | above 1 and 0 | | 3.81 and 0.364 |
+| the chain's K and B1, both ranges | above 1 and 0 | | 613 and 0.215 |
+| the stage's S11, 23 to 25 GHz | at most -10 dB | -13.8 dB | -11.45 dB (ss_hot) |
+| the chain's S21 at 24 GHz (printed) | | | 21.58 dB (ss_hot) to 28.90 dB |
+| the stage's input and output balun loss | at most 1.5 and 1.2 dB | | 1.308 and 1.104 dB |
+| line hold, +15 dBm from 50 ohm, ff, 125 C, 2.2 V | at most 1.4 | | 2.42, missed |
+| the stage's loop phase margin at 1.8 and 2.2 V | at least 45 deg | | 54.5 deg (ff_cold, 2.2 V) |
+| power-up settling | at most 1000 ns | | 714 ns (ss_cold) |
+| standby with `iptat_ps` at zero, 125 C, 2.2 V | at most 100 uA | | 1.35 uA |
+| common-mode ring Q, supply-lead Q | at most 20 and 2 | | 2.07 and 1.06 |
+| the pair's imbalance, 3 sigma of 20 samples (printed) | | -7.9 to +7.9% | |
+| the pair against 240 replicas, idle | within 5% | | 4.23% (ss_cold) |
+
+Two rows miss and stand on `signoff/pending`. The chain's output at ss_cold and ss_hot
+falls short because the stage passes the driver's current, so only its load line raises
+its output, and the load line that 16 dBm at ss_cold asks for (about 40.5 ohm) drives the
+stage's collector-base peak past 3.5 V at ff, 125 C and 2.2 V (design notes, Stage load
+line). The line-hold row compares the pair's DC current under +15 dBm with its idle
+current, and a class-B stage's DC current under that drive is about twice its idle
+current whatever the line does. An idle current that holds the ratio costs more than the
+stage's 350 mW (design notes, Stage line hold). `make ps_hog` runs the stage alone at
++15 dBm, ff, 125 C and 2.2 V with ten fixed-seed mismatch samples, outside CI.
+
+| subcircuit | file | ports |
+|---|---|---|
+| `bazra_ps_ibal` | `ip/bazra_ps_ibal.sp` | `p gnd s_p s_n` |
+| `bazra_ps_core` | `ip/bazra_ps_core.sp` | `e_p e_n c_p c_n vdd gnd rfgnd i_cb line_out line_in` |
+| `bazra_ps_obal` | `ip/bazra_ps_obal.sp` | `c_p c_n vdd out gnd` |
+| `bazra_ps`, `bazra_ps_open` | `ip/bazra_ps.sp` | `rfin rfout vdd gnd iptat range`, and `line_out line_in` on `bazra_ps_open` |
+| `bazra_chain` | `ip/bazra_chain.sp` | `rfin rfout vdd vdd_ps gnd iptat iptat_ps range` |
 
 ## Drawn blocks
 
@@ -204,6 +287,7 @@ SIGNOFF OPEN means that every failing item stands on `signoff/pending`.
 | `make model` | compiles `model/bazra_pa.va` into `build/model/` (run by `make test`) |
 | `make sweep` | fits the model at every corner and runs it from -30 to +8 dBm beside the transistor points, into `build/sweep/` (`record.txt`, `curves.csv`), outside CI |
 | `make vswr` | runs the load-mismatch bench into 2:1 at twelve phases, at ff_cold and at ff_cold moved to 125 C, into `build/vswr/` (`record.txt`), outside CI |
+| `make ps_hog` | runs the power stage alone at +15 dBm, ff, 125 C and 2.2 V with ten fixed-seed mismatch samples to the junctions' first peak, into `build/ps_hog/` (`record.txt`), outside CI |
 | `make burst` | runs two 60 ns bursts of -2 dBm 30 ns apart beside a 150 ns unbroken tone, at ff_cold moved to 125 C and 2.2 V, with the drawn blocks extracted, into `build/burst/` (`record.txt`), outside CI |
 | `make datasheet` | draws the datasheet's plots and writes its tables from a whole run (`RUN`, named by `LABEL`) |
 
