@@ -24,8 +24,10 @@ def sample_record(runs, count, names, out):
     """Write a table of mismatch samples 1 to count of one bench into out/record.txt.
 
     runs is the bench's folder of run folders, in which sample K runs in the one folder
-    whose name ends in _sample_K, and its figures are in that folder's run.log. A sample
-    whose folder, log or figure of names is missing is written in as failed. The last
+    whose name ends in _sample_K. Its figures are the lines that the deck printed into
+    run.log and that the post script printed into post.log, where a post has run, the
+    post's line winning. A sample whose folder, run.log or figure of names is missing is
+    written in as failed. The last
     line gives the highest value of each figure over the samples that gave it all. Returns
     the numbers of the failed samples.
     """
@@ -40,9 +42,11 @@ def sample_record(runs, count, names, out):
             if len(folders) != 1:
                 raise MeasError(f"{len(folders)} run folders end in _sample_{sample}")
             figures = run_figures(folders[0] / "run.log")
+            if (folders[0] / "post.log").exists():
+                figures.update(run_figures(folders[0] / "post.log"))
             missing = [name for name in names if name not in figures]
             if missing:
-                raise MeasError(f"no {', '.join(missing)} in {folders[0].name}/run.log")
+                raise MeasError(f"no {', '.join(missing)} in {folders[0].name}")
         except MeasError as error:
             failures.append(sample)
             rows.append(f"{sample:>6}  failed: {error}")

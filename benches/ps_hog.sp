@@ -15,12 +15,13 @@ bsig sig gnd v='vpk*sin(2*3.14159265*24e9*(time-1n))*min(1, max(0, (time-1n)*24e
 rsig sig rfin 50
 rload rfout gnd 50
 
-* the window from 20 to 22 ns covers the junctions' first peak. every vector of the
-* window goes to hog.raw on a 5 ps grid, and the post script finds the thermal nodes and
-* ballast nets by name
+* the window from 12 to 14 ns covers the junctions' first peak: the pair's current peaks
+* from 8 to 14 ns of drive and then falls slowly as the line settles (ps_hold at ff, 125 c,
+* 2.2 v). every vector of the window goes to hog.raw on a 5 ps grid, and the post script
+* finds the thermal nodes and ballast nets by name
 .control
 save all
-tran 5p 22.1n 19.9n 5p
+tran 5p 14.1n 11.9n 5p
 linearize
 write hog.raw
 .endc

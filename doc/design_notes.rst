@@ -1773,3 +1773,30 @@ runs, some on scratch copies of earlier trees. An idle current that holds the ra
 1.4 (0.55 mA a stripe) costs more than the stage's 350 mW at tt, since 0.4 mA a stripe
 already costs 342 to 365 mW. The idle stays at 0.25 mA a stripe and the row stands on
 the pending list with its figure.
+
+Stage junctions under mismatch
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+``make ps_hog`` on the circuits of commit 81f6a92 runs the stage alone at +15 dBm from
+50 ohm, ff, 125 C and 2.2 V, with ten fixed-seed mismatch samples, and averages the
+junctions from 12 to 14 ns, where the pair's current has peaked (8 to 14 ns in
+``ps_hold``). Every sample gave its figures:
+
+========  ===================  ====================================
+sample    hottest rise (K)     largest device over its side's mean
+========  ===================  ====================================
+1         11.17                1.084
+2         11.70                1.143
+3         11.76                1.096
+4         10.93                1.112
+5         10.58                1.124
+6         10.64                1.082
+7         11.91                1.115
+8         11.07                1.151
+9         10.89                1.120
+10        11.33                1.107
+========  ===================  ====================================
+
+The run took 1140 CPU-s. Its first record failed every sample with "no tj_rise_max_k",
+because the record read only the deck's ``run.log`` and the post script's figures stand
+in ``post.log``. The record now reads both, and the same run folders gave the table above.

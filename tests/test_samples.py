@@ -38,7 +38,7 @@ def test_failed_and_absent_samples_are_written_in(tmp_path):
     failures = sample_record(runs, 3, NAMES, tmp_path / "out")
     assert failures == [2, 3]
     table = (tmp_path / "out" / "record.txt").read_text()
-    assert "2  failed: no slice_max_ratio in ff_cold_sample_2/run.log" in table
+    assert "2  failed: no slice_max_ratio in ff_cold_sample_2" in table
     assert "3  failed: 0 run folders end in _sample_3" in table
     assert [row.split() for row in table.splitlines() if row.split()[0] == "max"] == [["max", "30.000", "1.100"]]
     assert "80.000" not in table
@@ -62,3 +62,16 @@ def test_cli_fails_on_a_failed_sample(tmp_path):
     assert "2  failed: 0 run folders" in result.stdout
     result = run_cli("samples", runs, "--count", "1", "--figure", "tj_rise_max_k", "--out", tmp_path / "out")
     assert result.returncode == 0, result.stderr
+
+
+def test_post_figures_are_read_from_post_log(tmp_path):
+    # the deck prints an early figure into run.log and the post script the final ones
+    runs = tmp_path / "ps_hog"
+    write_run(runs, "ff_cold_sample_1", "Circuit: ps_hog\ntj_rise_max_k = 99.0\n")
+    (runs / "ff_cold_sample_1" / "post.log").write_text(log_of(12.5, 1.15))
+    write_run(runs, "ff_cold_sample_2", "Circuit: ps_hog\n")
+    (runs / "ff_cold_sample_2" / "post.log").write_text("bazra_meas hog: hog.raw: no vector\n")
+    assert sample_record(runs, 2, NAMES, tmp_path / "out") == [2]
+    table = (tmp_path / "out" / "record.txt").read_text().splitlines()
+    assert table[1].split() == ["1", "12.500", "1.150"]
+    assert table[2].split()[1] == "failed:"
