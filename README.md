@@ -294,12 +294,13 @@ SIGNOFF OPEN means that every failing item stands on `signoff/pending`.
 `make test` builds a virtual environment under `build/` with numpy, scipy,
 scikit-rf, matplotlib and pytest. Runs land under `build/signoff/`.
 
-A clean-clone `.ci/run` of commit 363bcec on 2026-12-23 (empty HOME, `/usr/bin/time`
-around it, 8 cores), with the three drawn blocks extracted, exited 0 in 20.1 minutes of
-wall time and 131.0 CPU-minutes (user and system), under the 180 CPU-minutes that a
-two-core machine allows. The clean-clone run of commit 249e8bf before it failed two
-fault builds on the kit's shared temporary files (design notes, Parallel layout builds
-of the fault copies).
+A clean-clone `.ci/run` of commit 0353f1a on 2026-12-24 (empty HOME, `/usr/bin/time`
+around it, 8 cores), with the three drawn blocks extracted and the power stage's
+configuration added, exited 0 in 27.5 minutes of wall time and 184.6 CPU-minutes (user and
+system). That is over the 180 CPU-minutes that a two-core machine allows within CI's two
+hours, and it stands on the pending list (`ci_cpu_time`). The stage's configuration
+took 34.2 CPU-minutes in its own whole run. The clean-clone run of commit 363bcec, before
+the stage and the new output balun, took 131.0 CPU-minutes.
 
 ## Open items
 
