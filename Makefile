@@ -32,13 +32,21 @@ pytest: venv
 # line of its log, and any run that fails fails the target
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# the power stage's configuration runs once the others are done: all five side by side
+# took 184.6 cpu-minutes in the clean-clone run of commit 0353f1a, where four took 131.0
+# (commit 363bcec) and the stage's alone 34.2
+LATE_CONFIGS := signoff/ps.toml
+EARLY_CONFIGS := $(filter-out $(LATE_CONFIGS),$(CONFIGS))
+
 signoff: venv model extract lef
 	mkdir -p build/logs
 	status=0; \
-	for config in $(CONFIGS); do \
-	    (signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1; \
-	     echo $$? > build/logs/$$(basename $$config .toml).status) & \
-	done; wait; \
+	for group in "$(EARLY_CONFIGS)" "$(LATE_CONFIGS)"; do \
+	    for config in $$group; do \
+	        (signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1; \
+	         echo $$? > build/logs/$$(basename $$config .toml).status) & \
+	    done; wait; \
+	done; \
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); cat build/logs/$$name.log; \
 	    [ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; \
