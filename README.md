@@ -294,13 +294,12 @@ SIGNOFF OPEN means that every failing item stands on `signoff/pending`.
 `make test` builds a virtual environment under `build/` with numpy, scipy,
 scikit-rf, matplotlib and pytest. Runs land under `build/signoff/`.
 
-A clean-clone `.ci/run` of commit 0353f1a on 2026-12-24 (empty HOME, `/usr/bin/time`
+A clean-clone `.ci/run` of commit ee7b193 on 2026-12-24 (empty HOME, `/usr/bin/time`
 around it, 8 cores), with the three drawn blocks extracted and the power stage's
-configuration added, exited 0 in 27.5 minutes of wall time and 184.6 CPU-minutes (user and
-system). That is over the 180 CPU-minutes that a two-core machine allows within CI's two
-hours, and it stands on the pending list (`ci_cpu_time`). The stage's configuration
-took 34.2 CPU-minutes in its own whole run. The clean-clone run of commit 363bcec, before
-the stage and the new output balun, took 131.0 CPU-minutes.
+configuration run after the other four, exited 0 in 28.6 minutes of wall time and
+173.6 CPU-minutes (user and system), under the 180 CPU-minutes that a two-core machine
+allows. The run of commit 0353f1a, with all five configurations side by side, took
+184.6 CPU-minutes. The stage's configuration took 34.2 CPU-minutes in its own whole run.
 
 ## Open items
 
