@@ -27,9 +27,8 @@ def sample_record(runs, count, names, out):
     whose name ends in _sample_K. Its figures are the lines that the deck printed into
     run.log and that the post script printed into post.log, where a post has run, the
     post's line winning. A sample whose folder, run.log or figure of names is missing is
-    written in as failed. The last
-    line gives the highest value of each figure over the samples that gave it all. Returns
-    the numbers of the failed samples.
+    written in as failed. The last line gives the highest value of each figure over the
+    samples that gave it all. Returns the numbers of the failed samples.
     """
     runs = Path(runs)
     width = max(len(name) for name in names)

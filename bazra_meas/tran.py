@@ -184,6 +184,18 @@ def input_match(time, vin, iin, f0, stop, cycles, reference=LOAD_OHM):
     return impedance, float(-20 * np.log10(reflection))
 
 
+def supply_mw(path, name, time, power, idle, drive):
+    """Mean supply power in mW of column name over the idle and the drive windows (T0, T1).
+
+    Raises MeasError when either mean is not positive, which points to a reversed sign.
+    """
+    idle_mw, drive_mw = (1e3 * mean_over(time, power, start, stop) for start, stop in (idle, drive))
+    if idle_mw <= 0 or drive_mw <= 0:
+        raise MeasError(f"{path}: mean {name} is not positive (idle {idle_mw:g} mW, "
+                        f"driven {drive_mw:g} mW), so its sign is likely reversed")
+    return idle_mw, drive_mw
+
+
 def tran_figures(path, f0, idle, window, peaks_from=None, between=False, pin_dbm=None):
     """Figures of one tran_hi wrdata file as a dict, in print order.
 
@@ -238,11 +250,7 @@ def tran_figures(path, f0, idle, window, peaks_from=None, between=False, pin_dbm
             pout_prev = tone_power_dbm(time, vout, f0, stop - span, cycles)
     except MeasError as error:
         raise MeasError(f"{path}: {error}") from None
-    pdc_idle = 1e3 * mean_over(time, psup, idle_start, idle_stop)
-    pdc_drive = 1e3 * mean_over(time, psup, stop - span, stop)
-    if pdc_idle <= 0 or pdc_drive <= 0:
-        raise MeasError(f"{path}: mean psup is not positive (idle {pdc_idle:g} mW, "
-                        f"driven {pdc_drive:g} mW), so its sign is likely reversed")
+    pdc_idle, pdc_drive = supply_mw(path, "psup", time, psup, idle, (stop - span, stop))
 
     figures = {
         f"{power}_dbm": pout,
@@ -257,11 +265,7 @@ def tran_figures(path, f0, idle, window, peaks_from=None, between=False, pin_dbm
         figures["pae_pct"] = 100 * gain_mw / pdc_drive
 
     if "psup_ps" in columns:
-        stage_idle = 1e3 * mean_over(time, columns["psup_ps"], idle_start, idle_stop)
-        stage_drive = 1e3 * mean_over(time, columns["psup_ps"], stop - span, stop)
-        if stage_idle <= 0 or stage_drive <= 0:
-            raise MeasError(f"{path}: mean psup_ps is not positive (idle {stage_idle:g} mW, "
-                            f"driven {stage_drive:g} mW), so its sign is likely reversed")
+        stage_idle, stage_drive = supply_mw(path, "psup_ps", time, columns["psup_ps"], idle, (stop - span, stop))
         figures["ps_pdc_idle_mw"] = stage_idle
         figures["ps_pdc_drive_mw"] = stage_drive
         figures["ps_pdc_mw"] = max(stage_idle, stage_drive)
