@@ -8,6 +8,7 @@ from .burst import record as burst_record
 from .errors import MeasError
 from .hog import hog_figures
 from .hold import hold_figures
+from .loop import loop_figures
 from .model import model_figures
 from .ring import ring_figures
 from .sparams import s21_spread, sparam_figures
@@ -114,6 +115,10 @@ def main(argv=None):
     tran.add_argument("--between", action="store_true",
                       help="read each peak voltage between samples, by a parabola through its crest")
     tran.add_argument("--pin-dbm", type=float, help="available input power, dBm, for the power-added efficiency")
+
+    loop = commands.add_parser("loop", help="phase margin of each loop from its injection runs")
+    loop.add_argument("folder", help="folder of the loop_NAME_series.dat and loop_NAME_shunt.dat files")
+    loop.add_argument("names", nargs="+", metavar="NAME")
 
     settle = commands.add_parser("settle", help="settling of the i_* columns of a wrdata file")
     settle.add_argument("file")
@@ -228,6 +233,8 @@ def main(argv=None):
             figures = hold_figures(args.file, args.idle, args.drive, args.window, args.step)
         elif args.command == "burst":
             figures = burst_figures(args.file, segments(args.span), args.settle, args.after)
+        elif args.command == "loop":
+            figures = loop_figures(args.folder, args.names)
         elif args.command == "model":
             figures = model_figures(args.osdi)
         elif args.command == "settle":

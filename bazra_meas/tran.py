@@ -18,13 +18,12 @@ PEAKS = (
 )
 
 
-def read_wrdata(path):
-    """Read an ngspice wrdata file written with wr_vecnames and wr_singlescale.
+def read_table(path, scale):
+    """The header names and the rows of an ngspice wrdata file whose first column is scale.
 
-    Returns a dict of column arrays keyed by lower-case name, first 'time'. A name
-    written as v(node) is keyed as node. Raises MeasError for a missing or damaged
-    file, unequal column counts, a value that is not a number, NaN, fewer than two
-    rows or a time that does not increase.
+    A name written as v(node) is given as node. Raises MeasError for a missing or
+    damaged file, unequal column counts, a value that is not a number, NaN, fewer than
+    two rows or a scale that does not increase.
     """
     try:
         with open(path) as handle:
@@ -37,11 +36,9 @@ def read_wrdata(path):
     if not lines:
         raise MeasError(f"{path}: empty file")
     names = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in lines[0]]
-    if names[0] != "time":
-        raise MeasError(f"{path}: first column is '{lines[0][0]}', expected time "
+    if names[0] != scale:
+        raise MeasError(f"{path}: first column is '{lines[0][0]}', expected {scale} "
                         "(set wr_vecnames and wr_singlescale)")
-    if len(set(names)) != len(names):
-        raise MeasError(f"{path}: repeated column name")
 
     rows = lines[1:]
     for number, fields in enumerate(rows, 2):
@@ -61,7 +58,20 @@ def read_wrdata(path):
     steps = np.diff(data[:, 0])
     if np.any(steps <= 0):
         row = np.nonzero(steps <= 0)[0][0] + 3
-        raise MeasError(f"{path}: time does not increase at row {row}")
+        raise MeasError(f"{path}: {scale} does not increase at row {row}")
+    return names, data
+
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file written with wr_vecnames and wr_singlescale.
+
+    Returns a dict of column arrays keyed by lower-case name, first 'time'. A name
+    written as v(node) is keyed as node. Raises MeasError as read_table does, and for a
+    repeated column name.
+    """
+    names, data = read_table(path, "time")
+    if len(set(names)) != len(names):
+        raise MeasError(f"{path}: repeated column name")
     return {name: data[:, index] for index, name in enumerate(names)}
 
 

@@ -12,75 +12,67 @@ xdut rfin rfout vdd gnd iptat range line_out line_in bazra_open
 rsrc rfin gnd 50
 rload rfout gnd 50
 
-* driver loops: each amplifier input sits behind 10 kohm from its sensed node, so a
-* current injected there breaks nothing and T = -v(sensed) / v(gate)
-iinj_ce gnd xdut.xdrv.sense_ce dc 0 ac 0
-iinj_cas gnd xdut.xdrv.sense_cas dc 0 ac 0
+* driver loops, broken between the sensed node and its 10 kohm sense resistor
+* the extracted driver has no node between the two, so the series injection is a current
+* across the resistor, which equals a series voltage of the resistor's value
+iser_ce xdut.xdrv.rep_e xdut.xdrv.sense_ce dc 0 ac 0
+ishunt_ce gnd xdut.xdrv.rep_e dc 0 ac 0
+iser_cas xdut.xdrv.rep_c xdut.xdrv.sense_cas dc 0 ac 0
+ishunt_cas gnd xdut.xdrv.rep_c dc 0 ac 0
 
-* cb loop: voltage and current injection at the break between line driver and base line
+* cb loop, broken between line driver and base line
 vinj_cb line_in line_out dc 0 ac 0
 iinj_cb gnd line_out dc 0 ac 0
 
 .control
-* the phase is unwrapped from 1 khz, where it may start a turn away, so each margin
-* is taken back into -180 to 180 degrees
-set pms = ( )
+set wr_vecnames
+set wr_singlescale
+
 foreach range hi lo
 
-  alter iinj_ce acmag = 1
+  * ce line
+  alter iser_ce acmag = 1
   ac dec 20 1k 10g
-  let t = -v(xdut.xdrv.rep_e)/v(xdut.xdrv.sense_ce)
-  let tmag = mag(t)
-  let tph = 180/pi*cph(t)
-  meas ac fu when tmag=1 fall=1
-  meas ac ph find tph at=fu
-  let pm = 180 + ph - 360*floor((360 + ph)/360)
-  echo "pm_ce_{$range}_deg = $&pm"
-  set pms = ( $pms $&pm )
-  alter iinj_ce acmag = 0
-
-  alter iinj_cas acmag = 1
+  let y = v(xdut.xdrv.rep_e)
+  let b = v(xdut.xdrv.sense_ce)
+  wrdata loop_ce_{$range}_series.dat y b
+  alter iser_ce acmag = 0
+  alter ishunt_ce acmag = 1
   ac dec 20 1k 10g
-  let t = -v(xdut.xdrv.rep_c)/v(xdut.xdrv.sense_cas)
-  let tmag = mag(t)
-  let tph = 180/pi*cph(t)
-  meas ac fu when tmag=1 fall=1
-  meas ac ph find tph at=fu
-  let pm = 180 + ph - 360*floor((360 + ph)/360)
-  echo "pm_cas_{$range}_deg = $&pm"
-  set pms = ( $pms $&pm )
-  alter iinj_cas acmag = 0
+  let y = v(xdut.xdrv.rep_e)
+  let b = v(xdut.xdrv.sense_ce)
+  wrdata loop_ce_{$range}_shunt.dat y b
+  alter ishunt_ce acmag = 0
 
-  * tian's combination of the voltage and the current injection
+  * cascode line
+  alter iser_cas acmag = 1
+  ac dec 20 1k 10g
+  let y = v(xdut.xdrv.rep_c)
+  let b = v(xdut.xdrv.sense_cas)
+  wrdata loop_cas_{$range}_series.dat y b
+  alter iser_cas acmag = 0
+  alter ishunt_cas acmag = 1
+  ac dec 20 1k 10g
+  let y = v(xdut.xdrv.rep_c)
+  let b = v(xdut.xdrv.sense_cas)
+  wrdata loop_cas_{$range}_shunt.dat y b
+  alter ishunt_cas acmag = 0
+
+  * cb line
   alter vinj_cb acmag = 1
   ac dec 20 1k 10g
-  set vplot = $curplot
-  let tv = -v(line_out)/v(line_in)
+  let x = v(line_in)
+  let y = v(line_out)
+  wrdata loop_cb_{$range}_series.dat x y
   alter vinj_cb acmag = 0
   alter iinj_cb acmag = 1
   ac dec 20 1k 10g
-  let ti = (1 + i(vinj_cb))/(-i(vinj_cb))
-  let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
-  let tmag = mag(t)
-  let tph = 180/pi*cph(t)
-  meas ac fu when tmag=1 fall=1
-  meas ac ph find tph at=fu
-  let pm = 180 + ph - 360*floor((360 + ph)/360)
-  echo "pm_cb_{$range}_deg = $&pm"
-  set pms = ( $pms $&pm )
+  let ix = -i(vinj_cb)
+  wrdata loop_cb_{$range}_shunt.dat ix
   alter iinj_cb acmag = 0
 
   * the second pass runs in the low range
   alter vrng dc = 0
 end
-
-let pms = vector(6)
-let index = 0
-foreach value $pms
-  let pms[index] = $value
-  let index = index + 1
-end
-let pm_min_deg = vecmin(pms)
-echo "pm_min_deg = $&pm_min_deg"
 .endc
 .end

@@ -1800,3 +1800,22 @@ sample    hottest rise (K)     largest device over its side's mean
 The run took 1140 CPU-s. Its first record failed every sample with "no tj_rise_max_k",
 because the record read only the deck's ``run.log`` and the post script's figures stand
 in ``post.log``. The record now reads both, and the same run folders gave the table above.
+
+Driver loop margins read high
+-----------------------------
+
+The loop bench injected a current into each driver amplifier's input (``sense_ce``,
+``sense_cas``) and took T as the sensed node over that input. The 10 kohm sense resistor
+and the input it drives, the PMOS gates and their wiring, form a pole near 100 MHz that
+lay inside the loop but outside that ratio, so the margins read high (63.7 against 54.0
+degrees for the CE loop and 77.0 against 71.6 for the cascode loop, at tt and 1.8 V).
+Each driver loop is now broken between the sensed node and its sense resistor, with
+Tian's combination of a series and a shunt injection as at the CB break. The extracted
+driver has no node between the two, so the series injection is a current across the
+resistor, equal to a series voltage of the resistor's value, which the bench reads at 1
+kHz. A loop of known gain with a series resistor into a capacitive input
+(``tests/cases/known_loop.sp``) holds the method to its return ratio. Single ``loop``
+runs at the four corners, with the drawn blocks of commit ee91c44 extracted, give a
+lowest margin of 49.7 degrees (CE loop, ff_cold at 1.8 V) and 54.0 degrees at tt, so no
+circuit changed. The margins quoted earlier in these notes, in "CE loop margin at
+ff_cold" and in the crossings, were read the old way and stand high by about as much.
