@@ -131,7 +131,9 @@ the netlists extracted from their drawn layouts (capacitance only) and that the 
 are their lumped models, "schematic" means schematics alone, and "model" means the
 behavioural model. The limits of the first table are the
 specification's, and those of the second are the project's own. Stretch rows are
-printed and gate nothing. The tables come from the |run|.
+printed and gate nothing. The power-up rows start from a 100 ns supply ramp with the
+reference current present from the start, and a faster ramp or a reference current that
+rises with the supply gives longer times. The tables come from the |run|.
 
 .. include:: datasheet_tables.rst
    :end-before: .. model parameter table

@@ -364,3 +364,9 @@ Findings
      - The stage has its own common-mode ring and supply-lead rows.
      - ``ps_cmkick`` (``ps_cm_q_hi``, ``ps_cm_q_lo``): 1.48 to 2.06 in the high range and 1.48 to 2.07 in the low range. ``ps_supply``
        (``ps_supply_q``): 0.79 to 1.06.
+   * - 39
+     - The power-up rows named no supply ramp or reference state.
+     - risk
+     - The datasheet and README name the 100 ns ramp with the reference present, and say
+       that a faster ramp gives longer times.
+     - None, documents only.

@@ -164,7 +164,7 @@ one source, each through its own pair of leads (1 nH and 0.1 ohm each way).
 | the stage's input and output balun loss | at most 1.5 and 1.2 dB | | 1.308 and 1.104 dB |
 | line hold, +15 dBm from 50 ohm, ff, 125 C, 2.2 V | at most 1.4 | | 2.42, missed |
 | the stage's loop phase margin at 1.8 and 2.2 V | at least 45 deg | | 54.5 deg (ff_cold, 2.2 V) |
-| power-up settling | at most 1000 ns | | 714 ns (ss_cold) |
+| power-up settling, from the end of a 100 ns supply ramp with `iptat_ps` present from the start (a faster ramp or a reference that rises with the supply gives longer times) | at most 1000 ns | | 714 ns (ss_cold) |
 | standby with `iptat_ps` at zero, 125 C, 2.2 V | at most 100 uA | | 1.35 uA |
 | common-mode ring Q, supply-lead Q | at most 20 and 2 | | 2.07 and 1.06 |
 | the pair's imbalance, 3 sigma of 20 samples (printed) | | -7.9 to +7.9% | |
