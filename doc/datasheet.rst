@@ -321,8 +321,8 @@ gives, most of all in the middle of the row.
 
 Under -2 dBm drive at 125 C the CB pair's current rises before the CB bias loop settles
 it. With fast devices at 2.2 V its highest 1 ns mean in the first 40 ns of drive is
-1.38 times its idle value (``line_hold``, whole run of commit 10b7d6c), and the supply
-must carry that peak.
+1.37 times its idle value (``line_hold``, |run|), and the supply must carry that
+peak.
 
 Rows that the named run missed are marked in the tables. The project's list of open
 items (section Open items of the Bazra README) gives their reasons.

@@ -33,7 +33,7 @@ Findings
      - The CB line driver is push-pull and sinks at least 3 mA. Slice base resistors
        are 50 ohm.
      - ``loop`` and ``tran_hi`` at every corner at 2.2 V (``bias_pm``, ``vcb_cb``).
-       At ss_hot and 2.2 V the lowest loop margin is 61.1 degrees (``loop``). A private operating-point deck, not kept, forced 3 mA out of the CB base line at ss_hot and 2.2 V: the line driver sank 3.2 mA and the loop held, with the pair 6.5% high.
+       At ss_hot and 2.2 V the lowest loop margin is 64.2 degrees (``loop``, whole run of commit 61469c3). A private operating-point deck, not kept, forced 3 mA out of the CB base line at ss_hot and 2.2 V: the line driver sank 3.2 mA and the loop held, with the pair 6.5% high.
    * - 2
      - A replica at a lower VCE runs cooler than the pair, so the pair idles 22 to 34%
        high.
@@ -370,3 +370,9 @@ Findings
      - The datasheet and README name the 100 ns ramp with the reference present, and say
        that a faster ramp gives longer times.
      - None, documents only.
+   * - 40
+     - The loop bench left the driver loops' sense-resistor pole outside T, reading
+       about 10 degrees high.
+     - risk
+     - Tian's method across the sense resistor, tested on a known loop.
+     - ``loop`` (``bias_pm``): 49.7 degrees at worst, whole run of commit 61469c3.

@@ -26,81 +26,85 @@ rather than collector-emitter breakdown.
 ## Results
 
 The figures come from the whole sign-off run `signoff run signoff/bazra.toml` of
-2026-12-23 on commit 10b7d6c (`make signoff`). In it the bias block, the driver and the
-core (`bazra_bias`, `bazra_drv`, `bazra_cbcore`) are the netlists extracted from their
-drawn layouts (capacitance only, with each MOS's fingers combined), the baluns are their
-lumped models, and the model rows come from the behavioural model fitted in the same
-run. Every locked row below holds at every corner with the three drawn blocks
-extracted. That run's verdict was SIGNOFF FAIL on two items that the next commit
-answers without a change to any circuit. `signoff` took the `hf_ring` figure, a few
-microvolts, for one printed in the wrong unit, and the bench now declares it in mV as
-printed. The `cascode_damping` fault is no longer caught on the extracted driver and is
-now listed as a miss (design notes). Corners are tt (2.0 V, 27 C), ss_cold (1.8 V,
--40 C), ss_hot (1.8 V, 125 C) and ff_cold (2.2 V, -40 C). The datasheet
-(`doc/datasheet.rst`) gives the lowest, typical and highest value of every row.
+2026-12-24 on commit 61469c3, made by the clean-clone `.ci/run` of that commit
+(`make signoff`). In it the bias block, the driver and the core (`bazra_bias`,
+`bazra_drv`, `bazra_cbcore`) are the netlists extracted from their drawn layouts
+(capacitance only, with each MOS's fingers combined), the baluns are their lumped
+models, and the model rows come from the behavioural model fitted in the same run.
+Every locked row below holds at every corner with the three drawn blocks extracted. The
+run's verdict was SIGNOFF OPEN, because two planted cascode faults are listed misses
+(design notes). Corners are tt (2.0 V, 27 C), ss_cold (1.8 V, -40 C), ss_hot (1.8 V,
+125 C) and ff_cold (2.2 V, -40 C). The datasheet (`doc/datasheet.rst`) gives the lowest,
+typical and highest value of every row.
 
 | figure | limit | tt | worst |
 |---|---|---|---|
-| S21 at 24 GHz, high range | at least 12 dB | 18.6 dB | 15.4 dB (ss_hot) |
-| S21 at 24 GHz, low range | at least 8 dB | 16.4 dB | 13.2 dB (ss_hot) |
-| output power, -2 dBm in, high range | at least 8 dBm | 13.2 dBm | 10.1 dBm (ss_cold) |
-| output power over 20 mismatch samples, tt | at least 8 dBm | 12.5 to 13.7 dBm | |
-| S21 spread, -40 to 125 C | at most 3 dB | 0.63 dB | 0.90 dB (ss_cold) |
-| Rollett K, 1 to 60 GHz, lowest of both ranges | above 1 | 39.3 | 31.0 (ss_hot) |
+| S21 at 24 GHz, high range | at least 12 dB | 18.5 dB | 15.3 dB (ss_hot) |
+| S21 at 24 GHz, low range | at least 8 dB | 16.3 dB | 13.0 dB (ss_hot) |
+| output power, -2 dBm in, high range | at least 8 dBm | 13.2 dBm | 10.0 dBm (ss_cold) |
+| output power over 20 mismatch samples, tt | at least 8 dBm | 12.4 to 13.6 dBm | |
+| S21 spread, -40 to 125 C | at most 3 dB | 0.65 dB | 0.92 dB (ss_cold) |
+| Rollett K, 1 to 60 GHz, lowest of both ranges | above 1 | 42.7 | 34.3 (ss_hot) |
 | B1, 1 to 60 GHz, lowest of both ranges | above 0 | 0.197 | 0.196 (ss_cold) |
 | Q1 peak VCE at 2.2 V, -2 dBm in | at most 1.5 V | 0.74 V | 0.84 V (ss_hot) |
 | cascode Q2 peak VCB at 2.2 V, -2 dBm in | at most 3.5 V | 1.80 V | 1.96 V (ff_cold) |
-| CB pair peak VCB at 2.2 V, -2 dBm in, worst of eight | at most 3.5 V | 2.51 V | 2.77 V (ff_cold) |
-| DC power at 2.0 V, idle and driven | at most 120 mW | 86.3 and 107.5 mW | |
-| bias loops' phase margin at 1.8 and 2.2 V | at least 45 deg | 63.8 deg | 60.1 deg (ff_cold) |
+| CB pair peak VCB at 2.2 V, -2 dBm in, worst of eight | at most 3.5 V | 2.50 V | 2.79 V (ff_cold) |
+| DC power at 2.0 V, idle and driven | at most 120 mW | 86.3 and 107.2 mW | |
+| bias loops' phase margin at 1.8 and 2.2 V | at least 45 deg | 54.0 deg (1.8 V) | 49.7 deg (ff_cold, 1.8 V) |
 | driver ring 0.8 ns after a 2 ps kick at the input | at most 1 mV | 0.0032 mV | 0.0051 mV (ff_cold) |
-| model output power at -2 dBm against the transistors | within 1 dB | 0.19 dB | 0.23 dB (ss_hot) |
+| model output power at -2 dBm against the transistors | within 1 dB | 0.19 dB | 0.22 dB (ss_hot) |
 | model small-signal gain against S21 (stretch) | within 1 dB | -0.26 dB | -0.60 dB (ss_cold) |
-| model peak PAE (stretch) | at least 15% | 20.0% | |
-| cascode Q2 peak VCB, +4 dBm in, 2.2 V (stretch) | at most 3.5 V | 1.96 V | 2.26 V (ff_cold) |
-| CB pair peak VCB, +4 dBm in, 2.2 V (stretch) | at most 3.5 V | 2.65 V | 3.00 V (ff_cold) |
-| Q1 peak VCE, +4 dBm in, 2.2 V (stretch) | at most 1.5 V | 1.03 V | 1.12 V (ss_hot) |
+| model peak PAE (stretch) | at least 15% | 19.7% | |
+| cascode Q2 peak VCB, +4 dBm in, 2.2 V (stretch) | at most 3.5 V | 1.96 V | 2.25 V (ff_cold) |
+| CB pair peak VCB, +4 dBm in, 2.2 V (stretch) | at most 3.5 V | 2.66 V | 2.99 V (ff_cold) |
+| Q1 peak VCE, +4 dBm in, 2.2 V (stretch) | at most 1.5 V | 1.02 V | 1.12 V (ss_hot) |
 | S11, 23 to 25 GHz (stretch) | at most -10 dB | -23.4 dB | -18.4 dB (ss_hot) |
 | CB pair imbalance, 3 sigma of 20 samples (stretch) | within 10% | -12.1 to +13.6%, missed | |
 | pair current against 32 replicas, idle | within 5% | 2.0% | 2.9% (ss_cold) |
 | bond-wire resonance Q | at most 2 | 0.93 | 1.17 (ff_cold) |
-| slowest CB common-mode ring Q, both ranges | at most 20 | 5.1 | 6.0 (ss_hot) |
-| collector common-mode impedance at 48 GHz | at most 20 ohm | 7.3 ohm | 10.8 ohm (ff_cold) |
-| highest CB junction rise at its first peak, -2 dBm, 125 C, 2.2 V, 20 samples | at most 60 K | 27.5 to 34.5 K | |
-| pair current's highest 1 ns mean over 40 ns of drive against idle, ff, 125 C, 2.2 V | at most 1.4 | | 1.38 |
-| CB pair peak VCB into 2:1 at 30, 60 and 90 deg, ff, -40 and 125 C, 2.2 V | at most 3.5 V | | 3.42 V (60 deg, 125 C) |
-| cascode Q2 peak VCB and Q1 peak VCE into 2:1, same runs | at most 3.5 and 1.5 V | | 2.11 and 0.78 V |
-| output power in the 2:1 load, same runs | at least 8 dBm | | 14.8 dBm |
-| highest CB junction rise into 2:1, same runs | at most 60 K | | 27.3 K |
+| slowest CB common-mode ring Q, both ranges | at most 20 | 4.9 | 10.6 (ff_cold, low range) |
+| collector common-mode impedance at 48 GHz | at most 20 ohm | 8.8 ohm | 12.8 ohm (ff_cold) |
+| highest CB junction rise at its first peak, -2 dBm, 125 C, 2.2 V, 20 samples | at most 60 K | 27.6 to 34.6 K | |
+| pair current's highest 1 ns mean over 40 ns of drive against idle, ff, 125 C, 2.2 V | at most 1.4 | | 1.37 |
+| CB pair peak VCB into 2:1 at 30, 60 and 90 deg, ff, -40 and 125 C, 2.2 V | at most 3.5 V | | 3.37 V (60 deg, 125 C) |
+| cascode Q2 peak VCB and Q1 peak VCE into 2:1, same runs | at most 3.5 and 1.5 V | | 2.10 and 0.77 V |
+| output power in the 2:1 load, same runs | at least 8 dBm | | 14.85 dBm |
+| highest CB junction rise into 2:1, same runs | at most 60 K | | 27.9 K |
 | supply current with `iptat` at zero, 125 C, 2.2 V, both ranges | at most 100 uA | 41.1 uA | 61.9 uA (ff_cold) |
 
-The driven supply power at tt is 12.5 mW inside its limit, and 2.5 mW inside the
+The driven supply power at tt is 12.8 mW inside its limit, and 2.8 mW inside the
 project's 110 mW target, since Q1 runs at 80 times `i_ce` instead of 100 (design notes,
-DC power at tt). At ss_hot and 2.2 V the driven supply power reads 137.2 mW. The emitter bus
-inductance of the drawn core steps up the CB pair's input, and it raised the gain by
+DC power at tt). At ss_hot and 2.2 V the driven supply power reads 137.0 mW. The emitter
+bus inductance of the drawn core steps up the CB pair's input, and it raised the gain by
 about 2.5 dB over the schematic's when the core was first drawn (single-bench runs on
 the extracted core, design notes). A fast shunt regulator in the core holds the CB base
-line under drive, so at ff, 125 C and 2.2 V the pair's current rises to 1.38 times its
+line under drive, so at ff, 125 C and 2.2 V the pair's current rises to 1.37 times its
 idle value in the first 40 ns of drive, where it had doubled. The driver's cascode base
 capacitor returns through 20 ohm, without which the cascode oscillated near 150 to
 160 GHz at tt, ss_cold and ff_cold on its schematic. The benches' 2 ps step hid that ring
 until the drive kicked it up, so the `hfring` bench kicks the amplifier and reads it at a
 0.2 ps step. On the extracted driver no ring shows even with that resistor at 2 ohm.
-The table's run had the output balun's primary halves coupled at 0.8. They are now
-coupled at 0.7, as a drawn symmetric spiral gives, with the centre-tap trap retuned and a
-damped trap near 71 GHz on each collector. In single runs on the new balun the pair's
-peak VCB into 2:1 is at most 3.371 V over twelve phases at both temperatures (3.394 V with
-the halves at 0.6). S21 moved by at most 0.12 dB at the four corners and the output
-power by at most 0.08 dB at tt, ss_cold and ff_cold (design notes, Output balun halves
-at 0.7).
-`make vswr` and `make burst` on commit e9e10eb, with the three blocks extracted, met
-every mismatch limit at all twelve phases and the 0.5 dB burst target (design notes and
-datasheet). The CB pair's imbalance misses its 10% target, which three recorded attempts
-show out of reach without giving up margin on binding rows (design notes and the
-pending list). The 30 ns `tran_hi` run at tt held the output power within 0.1 dB of its
+
+The output balun's primary halves are coupled at 0.7, as a drawn symmetric spiral gives,
+with the centre-tap trap tuned for it and a damped trap near 71 GHz on each collector.
+The table's 2:1 rows run at three phases. Over twelve phases at both temperatures, single
+runs on this balun read the pair's peak VCB into 2:1 at most 3.371 V, and 3.394 V with
+the halves at 0.6 (design notes, Output balun halves at 0.7).
+
+Each bias loop's margin is taken with the whole loop inside the measured gain, by a
+series and a shunt injection at one break. The driver loops break between the sensed
+replica node and its 10 kohm sense resistor (design notes, Driver loop margins read
+high).
+
+`make vswr` and `make burst` on commit e9e10eb, with the three blocks extracted and the
+output balun's halves at 0.8, met every mismatch limit at all twelve phases and the
+0.5 dB burst target (design notes and datasheet). The CB pair's imbalance misses its
+10% target, which three recorded attempts show out of reach without giving up margin on
+binding rows (design notes and the pending list). The 30 ns `tran_hi` run at tt held the output power within 0.1 dB of its
 final value from 4 ns on (schematic), so the bench runs 10 ns. The crossings of process,
 supply and temperature outside the four corners (`make crossings`, on the schematic,
-before the fixes above) are recorded in the design notes.
+before the fixes above, with the driver loops' margins read at the amplifier's input) are
+recorded in the design notes.
 
 The behavioural model `model/bazra_pa.va` is a Rapp limiter on the instantaneous
 waveform with a 50 ohm input, a 50 ohm Thevenin output and a supply current of
@@ -294,10 +298,10 @@ SIGNOFF OPEN means that every failing item stands on `signoff/pending`.
 `make test` builds a virtual environment under `build/` with numpy, scipy,
 scikit-rf, matplotlib and pytest. Runs land under `build/signoff/`.
 
-A clean-clone `.ci/run` of commit ee7b193 on 2026-12-24 (empty HOME, `/usr/bin/time`
+A clean-clone `.ci/run` of commit 61469c3 on 2026-12-24 (empty HOME, `/usr/bin/time`
 around it, 8 cores), with the three drawn blocks extracted and the power stage's
-configuration run after the other four, exited 0 in 28.6 minutes of wall time and
-173.6 CPU-minutes (user and system), under the 180 CPU-minutes that a two-core machine
+configuration run after the other four, exited 0 in 28.2 minutes of wall time and
+170.3 CPU-minutes (user and system), under the 180 CPU-minutes that a two-core machine
 allows. The run of commit 0353f1a, with all five configurations side by side, took
 184.6 CPU-minutes. The stage's configuration took 34.2 CPU-minutes in its own whole run.
 
