@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 
 from .errors import MeasError
-from .tran import read_table
+from .tran import read_table, require_columns
 
 SENSE_PHASE_LIMIT = 1e-3
 
@@ -32,13 +32,6 @@ def read_ac(path):
     return vectors
 
 
-def columns(vectors, path, needed):
-    missing = [name for name in needed if name not in vectors]
-    if missing:
-        raise MeasError(f"{path}: no column {', '.join(missing)}")
-    return [vectors[name] for name in needed]
-
-
 def loop_gain(folder, name):
     """Loop gain of one loop from its two injection runs, by Tian's combination.
 
@@ -59,17 +52,20 @@ def loop_gain(folder, name):
         raise MeasError(f"{name}: the two injection runs have different frequencies")
 
     if "x" in series:
-        forward, back = columns(series, series_path, ["x", "y"])
-        (into_forward,) = columns(shunt, shunt_path, ["ix"])
+        require_columns(series, series_path, ("x", "y"))
+        require_columns(shunt, shunt_path, ("ix",))
+        forward, back = series["x"], series["y"]
+        into_forward = shunt["ix"]
     else:
-        back, far = columns(series, series_path, ["y", "b"])
-        sense = (far - back)[0]
+        require_columns(series, series_path, ("y", "b"))
+        require_columns(shunt, shunt_path, ("y", "b"))
+        back = series["y"]
+        sense = (series["b"] - back)[0]
         if sense.real <= 0 or abs(sense.imag) > SENSE_PHASE_LIMIT * sense.real:
             raise MeasError(f"{name}: the series resistor reads {sense:.4g} ohm at {freq[0]:.4g} Hz, "
                             "not a resistance")
         forward = back + sense.real
-        near, far = columns(shunt, shunt_path, ["y", "b"])
-        into_forward = (near - far) / sense.real
+        into_forward = (shunt["y"] - shunt["b"]) / sense.real
 
     if np.any(forward == 0) or np.any(into_forward == 0):
         raise MeasError(f"{name}: a forward-side voltage or current is zero")

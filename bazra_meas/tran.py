@@ -75,12 +75,17 @@ def read_wrdata(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def read_columns(path, names):
-    """read_wrdata, with a MeasError naming the file when a column of names is missing."""
-    columns = read_wrdata(path)
+def require_columns(columns, path, names):
+    """A MeasError naming the file read into columns when a column of names is missing."""
     for name in names:
         if name not in columns:
             raise MeasError(f"{path}: no '{name}' column (found {', '.join(columns)})")
+
+
+def read_columns(path, names):
+    """read_wrdata, with a MeasError naming the file when a column of names is missing."""
+    columns = read_wrdata(path)
+    require_columns(columns, path, names)
     return columns
 
 

@@ -63,7 +63,7 @@ def test_margin_read_across_the_phase_seam():
     assert margin == pytest.approx(0, abs=1e-9)
 
 
-def test_cli_prints_each_loop(tmp_path):
+def test_cli_prints_each_loop():
     result = run_cli("loop", CASES, "split", "across")
     assert result.returncode == 0
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
