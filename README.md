@@ -87,9 +87,10 @@ until the drive kicked it up, so the `hfring` bench kicks the amplifier and read
 
 The output balun's primary halves are coupled at 0.7, as a drawn symmetric spiral gives,
 with the centre-tap trap tuned for it and a damped trap near 71 GHz on each collector.
-The table's 2:1 rows run at three phases. Over twelve phases at both temperatures, single
-runs on this balun read the pair's peak VCB into 2:1 at most 3.371 V, and 3.394 V with
-the halves at 0.6 (design notes, Output balun halves at 0.7).
+The table's 2:1 rows run at three phases. Over twelve phases at both temperatures, 24
+single `vswr` runs on this balun, with the drawn blocks extracted, read the pair's peak
+VCB into 2:1 at most 3.371 V, and 3.394 V with the halves at 0.6 (design notes, Output
+balun halves at 0.7).
 
 Each bias loop's margin is taken with the whole loop inside the measured gain, by a
 series and a shunt injection at one break. The driver loops break between the sensed
@@ -298,12 +299,14 @@ SIGNOFF OPEN means that every failing item stands on `signoff/pending`.
 `make test` builds a virtual environment under `build/` with numpy, scipy,
 scikit-rf, matplotlib and pytest. Runs land under `build/signoff/`.
 
-A clean-clone `.ci/run` of commit 61469c3 on 2026-12-24 (empty HOME, `/usr/bin/time`
-around it, 8 cores), with the three drawn blocks extracted and the power stage's
-configuration run after the other four, exited 0 in 28.2 minutes of wall time and
-170.3 CPU-minutes (user and system), under the 180 CPU-minutes that a two-core machine
-allows. The run of commit 0353f1a, with all five configurations side by side, took
-184.6 CPU-minutes. The stage's configuration took 34.2 CPU-minutes in its own whole run.
+A clean-clone `.ci/run` of commit 9e59037 on 2026-12-24 (`shared/` beside the clone, so
+that the lock is compared, `CI=true`, empty HOME, `/usr/bin/time -v` around it, 8 cores),
+with the three drawn blocks extracted and the power stage's configuration run after the
+other four, exited 0 in 29.7 minutes of wall time and 178.5 CPU-minutes (user and
+system), under the 180 CPU-minutes that a two-core machine allows. The clean-clone run of
+commit 61469c3, without `shared/` beside it, took 170.3 CPU-minutes, and the run of
+commit 0353f1a, with all five configurations side by side, 184.6. The stage's
+configuration took 34.2 CPU-minutes in its own whole run.
 
 ## Open items
 
