@@ -687,7 +687,9 @@ LVS match (``signoff run signoff/cbcore.toml --only drc,lvs``) through these fai
 - Gaps in ThickGateOx between neighbouring HV PCells broke TGO.e. Each MOS row now sits
   in one ThickGateOx box with 0.52 um (NMOS) and 0.62 um (PMOS) of end margin.
 - Base capacitor top plates at the MIM spacing of 0.6 um broke the 1.64 um TopMetal1
-  spacing (TM1.b). The capacitors are now 1.7 um apart.
+  spacing (TM1.b). At 1.7 um apart, their Metal5 bottom plates, 32.7 um wide, stood
+  0.5 um apart and broke the 0.6 um space beside metal over 10 um wide (M5.f), which the
+  kit's KLayout deck does not flag. The capacitors are now 1.8 um apart.
 - The stacked replica rsil resistors, and the last of them against the pSD of ``xre``,
   broke EXTB.b and EXTB.c. The stack pitch is now l + 1.4 um and ``xre`` moved down.
 - LVS split ``pbias``, ``fold`` and ``i_cb``, because Metal1 bridges between shared gate
@@ -1553,6 +1555,11 @@ drawn tracks that are carried sit in the top level's inductors (``lge`` 23.8 pH,
 ``lcret`` 32.5 pH and ``lw_d`` 54.6 pH, with the lengths beside them). The
 termination resistor was drawn 0.655 um long for the schematic's 0.654 um, the nearest
 length on the 5 nm grid, and the schematic now gives 0.655 um too.
+
+The replica's collector Metal2 started 0.23 um above the emitter Metal2 of its
+``npn13G2`` PCell, under the 0.24 um space beside a line over 0.39 um wide with more than
+1 um of run (M2.e), which the kit's KLayout deck does not flag. The collector's via stack
+and strap now start 0.24 um above it.
 
 Damping fault on the extracted driver
 -------------------------------------

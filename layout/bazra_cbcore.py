@@ -107,7 +107,7 @@ C_OUTER = (3.0, 8.0)
 BOTTOM = -37.0
 CAP_Y = 14.5
 CAP = 31.5
-CAP_GAP = 1.7
+CAP_GAP = 1.8     # Metal5 bottom plates 0.6 um apart (M5.f, plates over 10 um wide)
 STRAP = 8.0
 TOP = CAP_Y + CAP + 0.6 + STRAP
 

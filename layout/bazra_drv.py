@@ -171,8 +171,9 @@ stack("Metal4", "Metal5", -SIDE - 4.45, -8.05)
 drop("base", -SIDE - 4.45, -8.05, "Metal5")
 
 # replica: rep_c up to the cascode replica, rep_e down to its degeneration
-stack("Metal1", "Metal2", 0.0, 1.13, columns=4, rows=1)
-box("Metal2", -0.8, 1.0, 0.8, Y2 - 0.5)
+# 0.24 um above the replica's emitter Metal2 (M2.e)
+stack("Metal1", "Metal2", 0.0, 1.14, columns=4, rows=1)
+box("Metal2", -0.8, 1.01, 0.8, Y2 - 0.5)
 stack("Metal2", "Metal5", 0.0, 2.8)
 box("Metal5", -3.25, 2.55, 0.15, 3.05)
 drop("rep_c", -3.0, 2.8, "Metal5")
