@@ -281,13 +281,13 @@ ff_cold     18.98 dB            19.43 dB            17.63 dB            17.92 dB
    ``bazra_drv``: Q1's two devices with the replica between them under Q2's two devices,
    the blocking, shunt, termination and cascode base capacitors, and the two line
    amplifiers' interdigitated MOS in the row below. From the layout script of commit
-   10b7d6c, plotted by ``make plot``.
+   370fbdb, plotted by ``make plot``.
 
 .. figure:: cbcore_layout.png
 
    ``bazra_cbcore``: the CB pair slices with their ballast resistors, the base
    capacitors and the CB bias loop with its fast line regulator. From the layout script
-   of commit 10b7d6c, plotted by ``make plot``.
+   of commit 370fbdb, plotted by ``make plot``.
 
 The plots are the drawn layouts, not simulations.
 
