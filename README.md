@@ -26,7 +26,7 @@ rather than collector-emitter breakdown.
 ## Results
 
 The figures come from the whole sign-off run `signoff run signoff/bazra.toml` of
-2026-12-24 on commit 61469c3, made by the clean-clone `.ci/run` of that commit
+2026-12-25 on commit 1dab133, made by the clean-clone `.ci/run` of that commit
 (`make signoff`). In it the bias block, the driver and the core (`bazra_bias`,
 `bazra_drv`, `bazra_cbcore`) are the netlists extracted from their drawn layouts
 (capacitance only, with each MOS's fingers combined), the baluns are their lumped
@@ -42,7 +42,7 @@ typical and highest value of every row.
 | S21 at 24 GHz, high range | at least 12 dB | 18.5 dB | 15.3 dB (ss_hot) |
 | S21 at 24 GHz, low range | at least 8 dB | 16.3 dB | 13.0 dB (ss_hot) |
 | output power, -2 dBm in, high range | at least 8 dBm | 13.2 dBm | 10.0 dBm (ss_cold) |
-| output power over 20 mismatch samples, tt | at least 8 dBm | 12.4 to 13.6 dBm | |
+| output power over 20 mismatch samples, tt | at least 8 dBm | 12.0 to 14.0 dBm | |
 | S21 spread, -40 to 125 C | at most 3 dB | 0.65 dB | 0.92 dB (ss_cold) |
 | Rollett K, 1 to 60 GHz, lowest of both ranges | above 1 | 42.7 | 34.3 (ss_hot) |
 | B1, 1 to 60 GHz, lowest of both ranges | above 0 | 0.197 | 0.196 (ss_cold) |
@@ -53,18 +53,18 @@ typical and highest value of every row.
 | bias loops' phase margin at 1.8 and 2.2 V | at least 45 deg | 54.0 deg (1.8 V) | 49.7 deg (ff_cold, 1.8 V) |
 | driver ring 0.8 ns after a 2 ps kick at the input | at most 1 mV | 0.0032 mV | 0.0051 mV (ff_cold) |
 | model output power at -2 dBm against the transistors | within 1 dB | 0.19 dB | 0.22 dB (ss_hot) |
-| model small-signal gain against S21 (stretch) | within 1 dB | -0.26 dB | -0.60 dB (ss_cold) |
+| model small-signal gain against S21 (stretch) | within 1 dB | -0.27 dB | -0.60 dB (ss_cold) |
 | model peak PAE (stretch) | at least 15% | 19.7% | |
 | cascode Q2 peak VCB, +4 dBm in, 2.2 V (stretch) | at most 3.5 V | 1.96 V | 2.25 V (ff_cold) |
 | CB pair peak VCB, +4 dBm in, 2.2 V (stretch) | at most 3.5 V | 2.66 V | 2.99 V (ff_cold) |
 | Q1 peak VCE, +4 dBm in, 2.2 V (stretch) | at most 1.5 V | 1.02 V | 1.12 V (ss_hot) |
 | S11, 23 to 25 GHz (stretch) | at most -10 dB | -23.4 dB | -18.4 dB (ss_hot) |
-| CB pair imbalance, 3 sigma of 20 samples (stretch) | within 10% | -12.1 to +13.6%, missed | |
+| CB pair imbalance, 3 sigma of 20 samples (stretch) | within 10% | -12.0 to +13.5%, missed | |
 | pair current against 32 replicas, idle | within 5% | 2.0% | 2.9% (ss_cold) |
 | bond-wire resonance Q | at most 2 | 0.93 | 1.17 (ff_cold) |
 | slowest CB common-mode ring Q, both ranges | at most 20 | 4.9 | 10.6 (ff_cold, low range) |
 | collector common-mode impedance at 48 GHz | at most 20 ohm | 8.8 ohm | 12.8 ohm (ff_cold) |
-| highest CB junction rise at its first peak, -2 dBm, 125 C, 2.2 V, 20 samples | at most 60 K | 27.6 to 34.6 K | |
+| highest CB junction rise at its first peak, -2 dBm, 125 C, 2.2 V, 20 samples | at most 60 K | 27.0 to 35.9 K | |
 | pair current's highest 1 ns mean over 40 ns of drive against idle, ff, 125 C, 2.2 V | at most 1.4 | | 1.37 |
 | CB pair peak VCB into 2:1 at 30, 60 and 90 deg, ff, -40 and 125 C, 2.2 V | at most 3.5 V | | 3.37 V (60 deg, 125 C) |
 | cascode Q2 peak VCB and Q1 peak VCE into 2:1, same runs | at most 3.5 and 1.5 V | | 2.10 and 0.77 V |
@@ -299,11 +299,16 @@ SIGNOFF OPEN means that every failing item stands on `signoff/pending`.
 `make test` builds a virtual environment under `build/` with numpy, scipy,
 scikit-rf, matplotlib and pytest. Runs land under `build/signoff/`.
 
-A clean-clone `.ci/run` of commit 9e59037 on 2026-12-24 (`shared/` beside the clone, so
+A clean-clone `.ci/run` of commit 1dab133 on 2026-12-25 (`shared/` beside the clone, so
 that the lock is compared, `CI=true`, empty HOME, `/usr/bin/time -v` around it, 8 cores),
 with the three drawn blocks extracted and the power stage's configuration run after the
-other four, exited 0 in 29.7 minutes of wall time and 178.5 CPU-minutes (user and
-system), under the 180 CPU-minutes that a two-core machine allows. The clean-clone run of
+other four, exited 0 in 43.0 minutes of wall time and 282.5 CPU-minutes (user and
+system), over the 180 CPU-minutes that a two-core machine allows. The machine was slower
+that day: the clean-clone run of commit fa5f902, with the same benches and the layouts
+before their last spacing change, took 315.1 CPU-minutes and 49.5 minutes in the same
+session, and single `tran_hi` runs at tt on both commits took the same number of
+simulator iterations within 0.3%. The same run of commit 9e59037 on 2026-12-24 took
+29.7 minutes and 178.5 CPU-minutes. The clean-clone run of
 commit 61469c3, without `shared/` beside it, took 170.3 CPU-minutes, and the run of
 commit 0353f1a, with all five configurations side by side, 184.6. The stage's
 configuration took 34.2 CPU-minutes in its own whole run.
