@@ -299,15 +299,16 @@ SIGNOFF OPEN means that every failing item stands on `signoff/pending`.
 `make test` builds a virtual environment under `build/` with numpy, scipy,
 scikit-rf, matplotlib and pytest. Runs land under `build/signoff/`.
 
-A clean-clone `.ci/run` of commit 1dab133 on 2026-12-25 (`shared/` beside the clone, so
+A clean-clone `.ci/run` of commit 102644e on 2026-12-25 (`shared/` beside the clone, so
 that the lock is compared, `CI=true`, empty HOME, `/usr/bin/time -v` around it, 8 cores),
 with the three drawn blocks extracted and the power stage's configuration run after the
-other four, exited 0 in 43.0 minutes of wall time and 282.5 CPU-minutes (user and
+other four, exited 0 in 51.1 minutes of wall time and 342.8 CPU-minutes (user and
 system), over the 180 CPU-minutes that a two-core machine allows. The machine was slower
-that day: the clean-clone run of commit fa5f902, with the same benches and the layouts
-before their last spacing change, took 315.1 CPU-minutes and 49.5 minutes in the same
-session, and single `tran_hi` runs at tt on both commits took the same number of
-simulator iterations within 0.3%. The same run of commit 9e59037 on 2026-12-24 took
+that day: in the same session the same run of commit 1dab133, with the same circuits and
+benches and the same figures, took 282.5 CPU-minutes and 43.0 minutes, and that of
+commit fa5f902, with the layouts before their last spacing change, 315.1 CPU-minutes and
+49.5 minutes; single `tran_hi` runs at tt on 1dab133 and fa5f902 took the same number
+of simulator iterations within 0.3%. The same run of commit 9e59037 on 2026-12-24 took
 29.7 minutes and 178.5 CPU-minutes. The clean-clone run of
 commit 61469c3, without `shared/` beside it, took 170.3 CPU-minutes, and the run of
 commit 0353f1a, with all five configurations side by side, 184.6. The stage's
